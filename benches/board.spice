@@ -1,0 +1,48 @@
+* poplna board model
+* The decks connect their 50 ohm sources (or ports) to src_p and src_n, the supply source to
+* vsup and the reference source to vref, because {vdd} and {iref_scale} must stand in the deck.
+
+* L_G from the sizing; gate resistance estimate of the input device
+.param lg=13.3n rgate=5
+
+* DC block, L_G with Q of 30, receiver pad
+Cblk_p src_p lg_p 10p
+Cblk_n src_n lg_n 10p
+XLg_p lg_p gate_p ind_q l={lg} q=30
+XLg_n lg_n gate_n ind_q l={lg} q=30
+Cpad_p gate_p vss 60f
+Cpad_n gate_n vss 60f
+
+* gate resistance estimate, in series at the pin so that its noise is counted
+Rg_p gate_p inp {rgate}
+Rg_n gate_n inn {rgate}
+
+* bond wires, 1 nH and 0.1 ohm each
+Lbond_vdd vsup bvdd 1n
+Rbond_vdd bvdd vdd 0.1
+Lbond_vss 0 bvss 1n
+Rbond_vss bvss vss 0.1
+
+* reference current source impedance
+Rref iref vss 1meg
+Cref iref vss 1p
+
+* code pins through 1 kohm
+Rcex0 cex0_drv cex0 1k
+Rcex1 cex1_drv cex1 1k
+Rcex2 cex2_drv cex2 1k
+Rtank0 tank0_drv tank0 1k
+Rtank1 tank1_drv tank1 1k
+
+* code drivers
+.param cex_code=4 tank_code=2
+.param cex_b0={cex_code-2*floor(cex_code/2)}
+.param cex_b1={floor(cex_code/2)-2*floor(cex_code/4)}
+.param cex_b2={floor(cex_code/4)-2*floor(cex_code/8)}
+.param tank_b0={tank_code-2*floor(tank_code/2)}
+.param tank_b1={floor(tank_code/2)-2*floor(tank_code/4)}
+Vcex0 cex0_drv vss {vdd*cex_b0}
+Vcex1 cex1_drv vss {vdd*cex_b1}
+Vcex2 cex2_drv vss {vdd*cex_b2}
+Vtank0 tank0_drv vss {vdd*tank_b0}
+Vtank1 tank1_drv vss {vdd*tank_b1}

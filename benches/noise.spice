@@ -1,0 +1,56 @@
+* poplna noise bench: noise figure at 2.44 GHz after trim
+.include cells/ind_q.spice
+.include cells/lna.spice
+.include benches/board.spice
+.include benches/mixer_load.spice
+
+* supply, reference and differential drive
+Vsupply vsup 0 {vdd}
+Vrefsup vref 0 {vdd}
+Iref vref iref {iref_scale*120u}
+Vdrv_p drv_p 0 dc 0 ac 0.5
+Vdrv_n drv_n 0 dc 0 ac 0.5 180
+Rsrc_p drv_p src_p 50
+Rsrc_n drv_n src_n 50
+
+Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna
+Xmixer outp outn vss mixer_load
+
+* induced gate noise estimate, one per input device
+* The kit's cards have tnoimod = 1 and leave it out. A 1 ohm resistor's noise drives a
+* transconductance across gate and source, with G^2 R = delta w0^2 Cgs^2/(5 gm) at delta = 2,
+* from the typical operating point of lna.sizing, taken as uncorrelated with the drain noise.
+.param gig=3.6m
+Rig_p nig_p 0 1
+Rig_n nig_n 0 1
+Gig_p inp xlna.srcp nig_p 0 {gig}
+Gig_n inn xlna.srcn nig_n 0 {gig}
+
+* simulation temperature, for referring the source noise to 290 K
+Btemp temp_c 0 V={temper}
+Rtemp temp_c 0 1k
+
+.include benches/trim_search.inc
+
+.control
+set num_threads=1
+
+op
+let sim_temp_c = v(temp_c)
+set sim_temp = "$&sim_temp_c"
+
+* spot noise with each device's share
+noise v(outp, outn) vdrv_p lin 1 2.44g 2.44g 1
+let total = onoise_spectrum
+let source_p = onoise_rsrc_p
+let source_n = onoise_rsrc_n
+let ig_p = onoise_rig_p
+let ig_n = onoise_rig_n
+let temp_c = $sim_temp
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spot.txt total source_p source_n ig_p ig_n temp_c
+print total source_p source_n ig_p ig_n
+echo "rgate_ohm = 5"
+.endc
+.end

@@ -1,0 +1,26 @@
+* poplna top level
+.subckt lna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss
+
+* core, C_ex banks, bias and tank bank
+Xcore inp inn srcp srcn scm outp outn vcas vss lna_core
+Xcex_p inp srcp cex0 cex1 cex2 vss lna_cex_bank
+Xcex_n inn srcn cex0 cex1 cex2 vss lna_cex_bank
+Xbias iref inp inn vcas vdd vss lna_bias
+Xtank outp outn tcm tank0 tank1 vdd vss lna_tank_bank
+
+* degeneration inductors, from the sizing
+XLs_p srcp scm ind_q l=1.6n q=10
+XLs_n srcn scm ind_q l=1.6n q=10
+
+* tank inductors
+XLt_p outp tcm ind_q l=2n q=10
+XLt_n outn tcm ind_q l=2n q=10
+
+* wire-load estimates until the blocks are drawn
+Cw_gate_p inp vss 15f
+Cw_gate_n inn vss 15f
+Cw_src_p srcp vss 10f
+Cw_src_n srcn vss 10f
+Cw_out_p outp vss 20f
+Cw_out_n outn vss 20f
+.ends lna

@@ -1,0 +1,1 @@
+"""poplna sizing, measurement, model and trim."""
