@@ -18,9 +18,10 @@ Xmixer outp outn vss mixer_load
 
 * induced gate noise estimate, one per input device
 * The kit's cards have tnoimod = 1 and leave it out. A 1 ohm resistor's noise drives a
-* transconductance across gate and source, with G^2 R = delta w0^2 Cgs^2/(5 gm) at delta = 2,
-* from the typical operating point of lna.sizing, taken as uncorrelated with the drain noise.
-.param gig=3.6m
+* transconductance across gate and source, with G^2 R = delta w0^2 Cgs^2/(5 gm) at delta = 2.
+* G is that of the typical operating point (python3 -m lna.sizing), at every corner, and the
+* noise is taken as uncorrelated with the drain noise.
+.param gig=3.49m
 Rig_p nig_p 0 1
 Rig_n nig_n 0 1
 Gig_p inp xlna.srcp nig_p 0 {gig}
@@ -47,10 +48,10 @@ let source_n = onoise_rsrc_n
 let ig_p = onoise_rig_p
 let ig_n = onoise_rig_n
 let temp_c = $sim_temp
+let rgate_value = @rg_p[resistance]
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spot.txt total source_p source_n ig_p ig_n temp_c
-print total source_p source_n ig_p ig_n
-echo "rgate_ohm = 5"
+echo "rgate_ohm = $&rgate_value"
 .endc
 .end

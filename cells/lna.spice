@@ -8,19 +8,24 @@ Xcex_n inn srcn cex0 cex1 cex2 vss lna_cex_bank
 Xbias iref inp inn vcas vdd vss lna_bias
 Xtank outp outn tcm tank0 tank1 vdd vss lna_tank_bank
 
-* degeneration inductors, from the sizing
+* degeneration inductors, from the sizing (python3 -m lna.sizing)
 XLs_p srcp scm ind_q l=1.6n q=10
 XLs_n srcn scm ind_q l=1.6n q=10
 
 * tank inductors
+* 2 nH at Q 10 leaves about 300 ohm per side, which sets the gain near 21 dB
 XLt_p outp tcm ind_q l=2n q=10
 XLt_n outn tcm ind_q l=2n q=10
 
 * wire-load estimates until the blocks are drawn
+* core and C_ex banks: gate and source wiring of each side
 Cw_gate_p inp vss 15f
 Cw_gate_n inn vss 15f
 Cw_src_p srcp vss 10f
 Cw_src_n srcn vss 10f
+* core drains and tank bank: output wiring
 Cw_out_p outp vss 20f
 Cw_out_n outn vss 20f
+* bias: cascode gate line
+Cw_vcas vcas vss 10f
 .ends lna

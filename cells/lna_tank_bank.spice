@@ -1,13 +1,14 @@
 * poplna output tank bank
 .subckt lna_tank_bank outp outn tcm t0 t1 vdd vss
 
-* fixed tank capacitance, about 0.92 pF across the outputs
+* fixed tank capacitance, 0.77 pF across the outputs; tt trims to code 2
 XCfix outp outn sky130_fd_pr__cap_mim_m3_1 W=19.47 L=19.47
 
-* unit 1: MIM, switch, MIM, about 50 fF across the outputs when on
+* unit 1: MIM, switch, MIM, 120 fF across the outputs when on
+* 120 fF steps span the MIM spread of the cap corners in three codes
 XCa1 outp a1 sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 XCb1 b1 outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
-* 40 um gives about 25 ohm on, so Q stays above 30 against 50 fF
+* 80 um keeps the on resistance low enough for a Q above 30 against 120 fF
 XMs1 a1 t0 b1 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
 * hold resistors go to the complement of the bit, so an off switch sits at vdd
 XRha1 a1 t0b vss sky130_fd_pr__res_high_po W=0.35 L=20

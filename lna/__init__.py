@@ -1,1 +1,1 @@
-"""poplna sizing, measurement, model and trim."""
+"""poplna sizing, measurement and bench figures."""

@@ -43,7 +43,7 @@ Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include {root}/benches/trim_search.inc
-
+{tank_override}
 .control
 set num_threads=1
 set wr_singlescale
@@ -75,14 +75,19 @@ def drive_amplitude(dbm):
     return np.sqrt(8 * SOURCE_OHM * watts) / 2
 
 
-def write_deck(folder, root, header, netlist):
+def write_deck(folder, root, header, netlist, tank_code=None):
+    override = ""
+    if tank_code is not None:
+        override = (".control\n* tank code held for a one-off run\n"
+                    f"alterparam tank_code = {tank_code}\nreset\n"
+                    f"echo \"tank code held at {tank_code}\"\n.endc\n")
     steps = []
     for index, dbm in enumerate(SWEEP_DBM):
         steps.append(STEP.format(dbm=dbm, drive=drive_amplitude(dbm), stop=STOP_NS,
                                  name=f"p1db_{index:02d}.txt", index=index))
     deck = folder / "p1db.spice"
     deck.write_text(BENCH.format(header=header, netlist=netlist, root=root,
-                                 steps="".join(steps)))
+                                 tank_override=override, steps="".join(steps)))
     (folder / ".spiceinit").write_text(SPICEINIT)
     return deck
 
@@ -124,6 +129,14 @@ def sweep(folder):
 
 
 def main():
+    # A one-off run can hold the tank code; the sign-off run never sets this
+    tank_code = os.environ.get("P1DB_TANK_CODE")
+    if tank_code is not None:
+        if tank_code not in ("0", "1", "2", "3"):
+            progress(f"P1DB_TANK_CODE must be 0 to 3, not {tank_code!r}")
+            return 2
+        tank_code = int(tank_code)
+        print(f"p1db_tank_code_held = {tank_code}")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -133,7 +146,7 @@ def main():
         return 1
     root = Path.cwd().resolve()
     try:
-        deck = write_deck(folder, root, header, netlist)
+        deck = write_deck(folder, root, header, netlist, tank_code)
         progress(f"running {len(SWEEP_DBM)} steps from {SWEEP_DBM[0]} to {SWEEP_DBM[-1]} dBm")
         for line in run_ngspice(folder, deck):
             print(line)

@@ -16,6 +16,19 @@ DEVICE_CGS = 40.43e-15
 DEVICE_CGD = 12.70e-15
 DEVICE_CGB = 10.00e-15
 
+# Gate of the input device, for the gate-resistance estimate. Poly sheet and poly
+# contact resistance are those of the extraction section of the kit's Magic
+# technology file (48.2 ohm per square, 152 ohm per contact).
+FINGER_WIDTH = 2.0e-6
+FINGER_COUNT = 25
+GATE_LENGTH = 0.15e-6
+POLY_SHEET = 48.2
+POLY_CONTACT = 152.0
+CONTACTS_PER_END = 2
+
+# Induced gate noise coefficient of long-channel theory
+GATE_NOISE_DELTA = 2.0
+
 CODE_COUNT = 8
 CODE_CENTRE = (CODE_COUNT - 1) / 2
 
@@ -202,6 +215,27 @@ def size_bank(inputs, network):
     return Bank(c_fixed=c_fixed, c_unit=c_unit)
 
 
+def induced_gate_noise_transconductance(inputs, delta=GATE_NOISE_DELTA, resistance=1.0):
+    """G of the resistor and controlled-source equivalent: G^2 R = delta w0^2 Cgs^2/(5 gm)."""
+    return omega(inputs) * inputs.cgs * math.sqrt(delta / (5 * inputs.gm * resistance))
+
+
+def gate_resistance(finger_width=FINGER_WIDTH, finger_count=FINGER_COUNT, length=GATE_LENGTH,
+                    sheet=POLY_SHEET, contact=POLY_CONTACT, contacts_per_end=CONTACTS_PER_END):
+    """Gate resistance of fingers contacted at both ends, all in parallel.
+
+    Each finger's distributed poly gives Rsh W/(12 L); its two ends' contacts
+    add in parallel with each other.
+    """
+    for name, value in (("finger_width", finger_width), ("finger_count", finger_count),
+                        ("length", length), ("sheet", sheet), ("contact", contact),
+                        ("contacts_per_end", contacts_per_end)):
+        if value is None or value <= 0:
+            raise ValueError(f"gate resistance input {name} must be positive, got {value!r}")
+    finger = sheet * finger_width / (12 * length) + contact / contacts_per_end / 2
+    return finger / finger_count
+
+
 def main():
     inputs = Inputs()
 
@@ -230,6 +264,13 @@ def main():
     for label, name, scale in rows:
         print(f"  {label:<18} {getattr(bare, name) / scale:>10.4g} "
               f"{getattr(absorbed, name) / scale:>10.4g}")
+
+    print()
+    print("Noise estimates")
+    print(f"  induced gate noise G      {induced_gate_noise_transconductance(inputs) * 1e3:.3f} mS"
+          f" with a 1 ohm resistor, delta {GATE_NOISE_DELTA:g}")
+    print(f"  gate resistance           {gate_resistance():.2f} ohm,"
+          f" {FINGER_COUNT} fingers of {FINGER_WIDTH * 1e6:g} um, {CONTACTS_PER_END} contacts per end")
 
     bank = size_bank(inputs, absorbed)
     print()

@@ -166,3 +166,29 @@ def test_missing_input_rejected(name, value):
 def test_cgs_above_ct_rejected():
     with pytest.raises(ValueError, match="Cgs"):
         sizing.absorbed_network(sizing.Inputs(cgs=300e-15))
+
+
+def test_induced_gate_noise_known_answer():
+    inputs = sizing.Inputs(cgs=40e-15, gm=12.5e-3)
+    g = sizing.induced_gate_noise_transconductance(inputs)
+    print(f"G {g * 1e3:.4f} mS")
+    assert g == pytest.approx(3.4690e-3, rel=1e-4)
+    doubled = sizing.induced_gate_noise_transconductance(dataclasses.replace(inputs, gm=25e-3))
+    assert doubled == pytest.approx(g / 2**0.5, rel=1e-9)
+
+
+def test_gate_resistance_known_answer():
+    single = sizing.gate_resistance(finger_width=2e-6, finger_count=1, length=0.15e-6,
+                                    sheet=48.2, contact=152.0, contacts_per_end=1)
+    print(f"one finger {single:.3f} ohm")
+    assert single == pytest.approx(48.2 * 2 / (12 * 0.15) + 76.0, rel=1e-9)
+    assert sizing.gate_resistance(finger_count=25, contacts_per_end=1) == pytest.approx(
+        single / 25, rel=1e-9)
+    assert sizing.gate_resistance() <= 5.0
+
+
+@pytest.mark.parametrize("name", ["finger_width", "finger_count", "length", "sheet",
+                                  "contact", "contacts_per_end"])
+def test_gate_resistance_rejects_bad_input(name):
+    with pytest.raises(ValueError, match=name):
+        sizing.gate_resistance(**{name: 0})

@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each note gives what failed, in which run, its cause and the fix. Runs are
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` on the schematic unless a note says
+otherwise, all made on 2026-12-24.
+
+Common-mode instability near the supply resonance
+-------------------------------------------------
+
+``stab`` at tt, in the first cut of the whole amplifier, read mu_cm 0.786 at 0.91 GHz with a
+common-mode feedback ratio of 2.0. The 20 pF supply decoupling was damped by 2.4 ohm, far under
+the sqrt(L/C) of 10 ohm that the 2 nH bond-wire loop needs, so the loop stayed resonant and the
+source return of the input devices turned capacitive, as the design review predicted for an
+undamped supply. Raising R_cm to 50 ohm gave 1.12 and to 100 ohm gave 1.28, at the cost of
+headroom. The fix kept R_cm at 25 ohm and raised the damping resistor to 9.6 ohm
+(res_generic_po W 10, L 2): mu_cm became 1.25 with a feedback ratio of 0.39.
+
+Trim banks too narrow for the corners
+-------------------------------------
+
+With the C_ex bank stepped at 4.5% of Ct (as first planned) and the tank unit at 50 fF across the
+outputs, ``sp`` chose C_ex codes 4, 2 and 7 at tt, ss_hot and ff_cold. At ff_cold S11 was still
+falling at code 7 (-14.3 dB at 6, -15.9 dB at 7), so the bank ran out. The tank search sat on
+code 0 at ss_hot and code 3 at ff_cold with the gain still rising. The corners move Ct by about
+six steps of 4.5%, not three, because the MIM spread of 11% at the cap corners adds to a smaller
+Cgs at ff_cold. The C_ex step was widened to 7.5% of Ct (unit MIM 3.07 um, switch 9 um, fixed MIM
+6.6 um) and the tank unit to 120 fF (MIM 10.8 um, switch 80 um, fixed MIM 19.47 um). The codes are
+now 4, 2 and 6 for C_ex and 2, 1 and 3 for the tank. The tank still sits on its top code at
+ff_cold. The gain there is 21.9 dB, so no row is at risk.
+
+C_ex switch budget
+------------------
+
+The plan asks for a switched C_ex unit with a Q of 30 or more when on and an off capacitance under
+25% of the unit. With sky130_fd_pr__nfet_01v8 the product of on resistance and off capacitance is
+about 0.56 ps, so the two cannot both hold at 2.44 GHz. The switch was sized for Q (35 when on, at
+tt), and its off capacitance is about 28% of the unit. This is a budget of the plan, not a limit of
+the specification, and the rows are met with it.
+
+Cascode headroom at low supply
+------------------------------
+
+A check of the first core at vdd 1.62 V showed that with vcas at 1.2 V the input device sat only
+0.09 V over its saturation voltage. The cascode divider was moved from 0.7 to 0.8 of vdd (1.30 V
+at 1.62 V), which leaves 0.18 V.
+
+Trim search lost its running best
+---------------------------------
+
+The first ``trim_search.inc`` kept its running best gain in the plot of the last analysis, so each
+new analysis hid it and the tank code came out empty. ngspice keeps a vector made by ``let`` in the
+current plot. The search now makes its running values in the ``const`` plot, which every later
+plot can read.

@@ -1,0 +1,76 @@
+"""Corner coverage check on small hand-written cases."""
+
+import pytest
+
+from lna import corners
+
+LIMITS = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_hot"
+[[spec]]
+name = "gain"
+figure = "sp.gain_db"
+[[spec]]
+name = "power"
+figure = "tran.power_mw"
+corners = ["tt"]
+[[spec]]
+name = "nf_mismatch"
+figure = "noise.nf_db"
+samples = 2
+"""
+
+COMPLETE = """row,where,value,unit,netlist
+gain,tt,20,dB,schematic
+gain,ss_hot,19,dB,schematic
+power,tt,5,mW,schematic
+nf_mismatch,tt sample 1,2.4,dB,schematic
+nf_mismatch,tt sample 2,2.5,dB,schematic
+"""
+
+
+def run(tmp_path, values, pending=""):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "pending").write_text(pending)
+    return corners.main([str(tmp_path / "limits.toml"), str(tmp_path / "values.csv"),
+                         str(tmp_path / "pending"), "lna"])
+
+
+def test_complete_run_passes(tmp_path):
+    assert run(tmp_path, COMPLETE) == 0
+
+
+def test_missing_corner_fails(tmp_path):
+    assert run(tmp_path, COMPLETE.replace("gain,ss_hot,19,dB,schematic\n", "")) == 1
+
+
+def test_missing_sample_fails(tmp_path):
+    assert run(tmp_path, COMPLETE.replace("nf_mismatch,tt sample 2,2.5,dB,schematic\n", "")) == 1
+
+
+def test_empty_value_counts_as_missing(tmp_path):
+    assert run(tmp_path, COMPLETE.replace("power,tt,5,", "power,tt,,")) == 1
+
+
+def test_pending_row_is_skipped(tmp_path):
+    values = COMPLETE.replace("gain,ss_hot,19,dB,schematic\n", "")
+    assert run(tmp_path, values, "lna:spec:gain   not built yet\n") == 0
+
+
+def test_garbled_values_fail(tmp_path):
+    assert run(tmp_path, "nothing here\n") == 1
+
+
+def test_missing_values_file_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "pending").write_text("")
+    assert corners.main([str(tmp_path / "limits.toml"), str(tmp_path / "absent.csv"),
+                         str(tmp_path / "pending"), "lna"]) == 1
+
+
+def test_limits_without_corners_fail(tmp_path):
+    with pytest.raises(ValueError, match="corner"):
+        corners.expected_places({"spec": []})
