@@ -23,6 +23,12 @@ def progress(text):
     print(f"figures: {text}", file=sys.stderr, flush=True)
 
 
+def print_figures(results):
+    """Print each figure as the sign-off reads it, one 'name = number' a line."""
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
 def at_frequency(frequency, values, target):
     """The value at one frequency of the sweep, which must hold that point."""
     index = int(np.argmin(np.abs(frequency - target)))
@@ -141,8 +147,7 @@ def main(arguments):
     except (OSError, ValueError, KeyError) as error:
         progress(f"failed: {error!r}")
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(results)
     return 0
 
 

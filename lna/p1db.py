@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import measure
+from lna.figures import print_figures
 
 F0 = 2.44e9
 SOURCE_OHM = 100.0
@@ -154,8 +155,7 @@ def main():
     except (OSError, RuntimeError, ValueError, KeyError) as error:
         progress(f"failed: {error!r}")
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(results)
     return 0
 
 
