@@ -32,11 +32,12 @@ ff_cold. The gain there is 21.9 dB, so no row is at risk.
 C_ex switch budget
 ------------------
 
-The plan asks for a switched C_ex unit with a Q of 30 or more when on and an off capacitance under
-25% of the unit. With sky130_fd_pr__nfet_01v8 the product of on resistance and off capacitance is
-about 0.56 ps, so the two cannot both hold at 2.44 GHz. The switch was sized for Q (35 when on, at
-tt), and its off capacitance is about 28% of the unit. This is a budget of the plan, not a limit of
-the specification, and the rows are met with it.
+The C_ex budget asks for a switched unit with a Q of 30 or more when on and an off capacitance
+under 25% of the unit. With sky130_fd_pr__nfet_01v8 the product of on resistance and off capacitance is
+about 0.56 ps, so the two cannot both hold at 2.44 GHz. The switch was sized for Q, and its off capacitance is
+left at about 26% of the unit (20.7 fF on, 5.3 fF off). At tt the whole bank reads a Q of 31 at
+code 0 and 57 at code 7, from an AC run of the bank alone with s at 0.1 V. This is a design budget, not a limit of the
+specification, and the rows are met with it.
 
 Cascode headroom at low supply
 ------------------------------

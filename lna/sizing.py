@@ -66,7 +66,7 @@ class Inputs:
 SOURCES = {
     "frequency": "specification, band centre",
     "source_resistance": "specification, 100 ohm differential source",
-    "q_in": "architecture, Ct budget",
+    "q_in": "input Q chosen for Ct near 217 fF",
     "gm": "ngspice AC, tt 27 C",
     "gm_cascode": "ngspice operating point, tt 27 C",
     "cgs": "ngspice AC, tt 27 C",
