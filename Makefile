@@ -14,11 +14,12 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # Run each configuration whole, check its corner coverage and print what is still open
+# A one-off tank code must never reach a sign-off run, so P1DB_TANK_CODE is cleared.
 signoff:
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  env -u P1DB_TANK_CODE $(SIGNOFF) run $$config; \
 	  $(PYTHON) -m lna.corners signoff/$$name.limits.toml build/signoff/$$name/spec/values.csv signoff/pending $$name; \
 	done
 	@echo "== signoff/pending: open items"

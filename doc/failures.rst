@@ -32,18 +32,19 @@ ff_cold. The gain there is 21.9 dB, so no row is at risk.
 C_ex switch budget
 ------------------
 
-The C_ex budget asks for a switched unit with a Q of 30 or more when on and an off capacitance
-under 25% of the unit. With sky130_fd_pr__nfet_01v8 the product of on resistance and off capacitance is
-about 0.56 ps, so the two cannot both hold at 2.44 GHz. The switch was sized for Q, and its off capacitance is
-left at about 26% of the unit (20.7 fF on, 5.3 fF off). At tt the whole bank reads a Q of 31 at
-code 0 and 57 at code 7, from an AC run of the bank alone with s at 0.1 V. This is a design budget, not a limit of the
-specification, and the rows are met with it.
+The C_ex budget asks for a switched unit with a Q of 30 or more when on and an off capacitance under
+25% of the unit. With sky130_fd_pr__nfet_01v8 the product of on resistance and off capacitance is
+about 0.56 ps (AC runs of one switch alone at tt, 27 C), so the two cannot both hold at 2.44 GHz.
+The switch was sized for Q, and its off capacitance is left at about 26% of the unit (20.7 fF on,
+5.3 fF off). At tt the whole bank reads a Q of 31 at code 0 and 57 at code 7, from an AC run of the
+bank alone with s at 0.1 V. This is a design budget, not a limit of the specification, and the rows
+are met with it.
 
 Cascode headroom at low supply
 ------------------------------
 
-A check of the first core at vdd 1.62 V showed that with vcas at 1.2 V the input device sat only
-0.09 V over its saturation voltage. The cascode divider was moved from 0.7 to 0.8 of vdd (1.30 V
+An ngspice operating-point run of the first lna_core alone (tt, 27 C, vdd 1.62 V, 1.5 mA per
+side) showed that with vcas at 1.2 V the input device sat only 0.09 V over its saturation voltage. The cascode divider was moved from 0.7 to 0.8 of vdd (1.30 V
 at 1.62 V), which leaves 0.18 V.
 
 Trim search lost its running best

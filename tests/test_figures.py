@@ -67,22 +67,23 @@ def test_sp_needs_the_centre_frequency(tmp_path):
         figures.sp(tmp_path)
 
 
-def test_noise_figure_of_noiseless_amplifier(tmp_path):
+def noise_folder(tmp_path, temp_c):
+    # Noiseless amplifier: the output noise is twice the source's own share
     source = 1e-9
     write_table(tmp_path / "noise_spot.txt", {
         "frequency": [2.44e9], "total": [np.sqrt(2) * source], "source_p": [source],
-        "source_n": [0.0], "ig_p": [0.0], "ig_n": [0.0], "temp_c": [16.85]})
-    results = figures.noise(tmp_path)
+        "source_n": [0.0], "ig_p": [0.0], "ig_n": [0.0], "temp_c": [temp_c]})
+    return tmp_path
+
+
+def test_noise_figure_of_noiseless_amplifier(tmp_path):
+    results = figures.noise(noise_folder(tmp_path, 16.85))
     print(results)
     assert results["nf_db"] == pytest.approx(3.0103, abs=1e-3)
 
 
 def test_noise_figure_refers_hot_source(tmp_path):
-    source = 1e-9
-    write_table(tmp_path / "noise_spot.txt", {
-        "frequency": [2.44e9], "total": [np.sqrt(2) * source], "source_p": [source],
-        "source_n": [0.0], "ig_p": [0.0], "ig_n": [0.0], "temp_c": [84.85]})
-    results = figures.noise(tmp_path)
+    results = figures.noise(noise_folder(tmp_path, 84.85))
     assert results["nf_db"] == pytest.approx(10 * np.log10(1 + 358 / 290), abs=1e-3)
 
 

@@ -99,7 +99,7 @@ ff_cold at 85 C and 1.62 V.
 
 | port | direction | description |
 |---|---|---|
-| inp, inn | input | RF input, 100 ohm differential through the board's DC block and L_G; the gates sit at about 1 V DC |
+| inp, inn | input | RF input, 100 ohm differential through the board's DC block and L_G; the gates sit at about 1 V DC at tt |
 | outp, outn | output | RF output to the mixer input pair, AC coupled by the mixer; DC near vdd less 0.1 V |
 | iref | input | reference current, 120 uA nominal, sunk by the replica mirror |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
