@@ -3,8 +3,8 @@
 * vsup and the reference source to vref, because {vdd} and {iref_scale} must stand in the deck.
 
 * L_G from the sizing (python3 -m lna.sizing)
-* rgate is the 5 ohm bound on the input device's gate resistance, above the 3.7 ohm that
-* the sizing estimates for 2 um fingers with two poly contacts at each end.
+* rgate is the 5 ohm bound on the input device's gate resistance, above the 3.8 ohm that
+* the sizing estimates for 24 fingers of 2 um with two poly contacts at each end.
 .param lg=13.3n rgate=5
 
 * DC block, L_G with Q of 30, receiver pad

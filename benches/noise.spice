@@ -7,7 +7,7 @@
 * supply, reference and differential drive
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*120u}
+Iref vref iref {iref_scale*125u}
 Vdrv_p drv_p 0 dc 0 ac 0.5
 Vdrv_n drv_n 0 dc 0 ac 0.5 180
 Rsrc_p drv_p src_p 50
@@ -19,8 +19,8 @@ Xmixer outp outn vss mixer_load
 * induced gate noise estimate, one per input device
 * The kit's cards have tnoimod = 1 and leave it out. A 1 ohm resistor's noise drives a
 * transconductance across gate and source, with G^2 R = delta w0^2 Cgs^2/(5 gm) at delta = 2.
-* G is that of the typical operating point (python3 -m lna.sizing), at every corner, and the
-* noise is taken as uncorrelated with the drain noise.
+* G is held at every corner at 3.49 mS, above the 3.38 mS that python3 -m lna.sizing gives at
+* the typical operating point, and the noise is taken as uncorrelated with the drain noise.
 .param gig=3.49m
 Rig_p nig_p 0 1
 Rig_n nig_n 0 1

@@ -7,7 +7,7 @@
 * supply, reference and differential drive
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*120u}
+Iref vref iref {iref_scale*125u}
 Vdrv_p drv_p 0 dc 0 ac 0.5
 Vdrv_n drv_n 0 dc 0 ac 0.5 180
 Rsrc_p drv_p src_p 50

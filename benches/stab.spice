@@ -7,7 +7,7 @@
 * supply and reference
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*120u}
+Iref vref iref {iref_scale*125u}
 
 * input ports double as the trim search's drive
 Vdrv_p src_p 0 dc 0 ac 0.5 portnum 1 z0 50

@@ -1,25 +1,42 @@
 * poplna bias: replica mirror and cascode gate
 .subckt lna_bias iref gp gn vcas vdd vss
 
-* replica of one side at 1/12.5 of its width, fed by iref (nominal 120 uA for 1.5 mA per side)
-* 2 fingers of 2 um keep the finger geometry of the 25-finger input device
-XMrep iref vcas nrep vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-* gate tied to the cascode drain, so the pair works as a cascoded diode
-XMrin nrep iref nsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-* 632 ohm is 2 x 12.5 x R_cm, so the replica copies the 76 mV that 3 mA drops on R_cm;
-* res_high_po of the width of R_cm, so that the two track over corners
-XRrep nsrc vss vss sky130_fd_pr__res_high_po W=5.73 L=9.86
+* cascode level shift
+* iref enters through this resistor, so the pin and vcas sit a fixed drop above the replica
+* gate. M1's Vds then follows its Vgs with about 0.2 V over Vdsat at every corner and supply,
+* and the replica's cascode keeps its own Vgs less this drop, about 0.3 V, of Vds.
+XRshift iref grep vss sky130_fd_pr__res_high_po W=0.35 L=1.85
+
+* replica of one side at 1/12 of its width (4 um against 48 um), fed by iref, 125 uA nominal
+* for 1.5 mA per side; 2 fingers of 2 um keep the finger geometry of the input pair
+XMrep grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* gate on the cascode drain, so the pair works as a cascoded diode
+XMrin nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* replica source resistor
+* Six units of R_cm's res_high_po in series are 24 R_cm, the DC drop of R_cm at 1/12 of
+* the core's two-side current. Four more in parallel (25 ohm) copy the 3.7 mV that Ls's
+* 2.45 ohm loss drops at 1.5 mA to within 0.6 mV.
+XRrep1 nsrc nr1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep2 nr1 nr2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep3 nr2 nr3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep4 nr3 nr4 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep5 nr4 nr5 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep6 nr5 nls vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRls1 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRls2 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRls3 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRls4 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * replica gate filter
-XCgate iref vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCgate grep vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * gate feeds, 100 kohm each: series-equivalent noise well under 2 ohm at the gate
-XRgp iref gp vss sky130_fd_pr__res_high_po W=0.35 L=100
-XRgn iref gn vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRgp grep gp vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRgn grep gn vss sky130_fd_pr__res_high_po W=0.35 L=100
 
-* cascode gate at about 0.8 vdd (1.3 V at 1.62 V), 20 uA divider
-XRtop vdd vcas vss sky130_fd_pr__res_high_po W=0.35 L=17.3
-XRbot vcas vss vss sky130_fd_pr__res_high_po W=0.35 L=71.3
+* cascode gate, the pin's level through an RC filter
+XRcas iref vcas vss sky130_fd_pr__res_high_po W=0.35 L=20
 XCcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 XCcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 

@@ -2,17 +2,27 @@
 .subckt lna_core inp inn srcp srcn scm outp outn vcas vss
 
 * input pair
-* 1.5 mA at gm 12.6 mS, Cgs 40 fF so P = Cgs/Ct near 0.19; 2 um fingers keep the gate resistance near 5 ohm
-XM1 xp inp srcp vss sky130_fd_pr__nfet_01v8 W=50 L=0.15 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
-XM2 xn inn srcn vss sky130_fd_pr__nfet_01v8 W=50 L=0.15 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+* Each side is 48 um in 24 fingers of 2 um, drawn as four units of six fingers in a
+* common-centroid array (ABBA over BAAB), so each unit is its own instance here.
+* 1.5 mA at gm near 12.5 mS, Cgs near 39 fF, so P = Cgs/Ct near 0.19; 2 um fingers
+* contacted at both ends keep the gate resistance under 5 ohm.
+XM1A xp inp srcp vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM1B xp inp srcp vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM1C xp inp srcp vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM1D xp inp srcp vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM2A xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM2B xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM2C xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+XM2D xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * cascodes
-* same size as the input pair, so gm3 of 14 mS holds the Miller factor near 1.9; at vcas 1.3 V M1 sits 0.18 V over Vdsat
-XM3 outp vcas xp vss sky130_fd_pr__nfet_01v8 W=50 L=0.15 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
-XM4 outn vcas xn vss sky130_fd_pr__nfet_01v8 W=50 L=0.15 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+* Same width as the input pair, so gm3 holds the Miller factor near 1.9.
+XM3 outp vcas xp vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+XM4 outn vcas xn vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 
 * common-mode source resistor
-* four 101 ohm res_high_po in parallel give 25 ohm, of the same type as the replica's source resistor so that the two track
+* Four res_high_po units in parallel give about 25 ohm. The replica's source resistor is
+* made of the same unit in series, so the two ratios stay exact over process and temperature.
 XRCM1 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRCM2 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRCM3 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5

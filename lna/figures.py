@@ -1,6 +1,7 @@
 """Bench figures from what the decks write into their run folder."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,12 @@ WINDOW_S = 20e-9
 STAB_START_HZ = 0.1e9
 STAB_STOP_HZ = 10e9
 STAB_POINTS_PER_DECADE = 200
+
+# Core width over the replica's (48 um against 4 um)
+REPLICA_RATIO = 12
+P1DB_WINDOW_S = 10e-9
+P1DB_CHECK_DBM = -22
+P1DB_FILE = re.compile(r"p1db_(-?\d+(?:\.\d+)?)dbm\.txt")
 
 # Allow for the digits that wrdata keeps
 TOLERANCE = 1e-6
@@ -84,12 +91,36 @@ def tran(folder):
 
     # Average power over the window
     duration = time[-1] - time[0]
-    supply = np.trapezoid(data["supply_w"][window], time) / duration
-    reference = np.trapezoid(data["reference_w"][window], time) / duration
+
+    def average(name):
+        return float(np.trapezoid(data[name][window], time) / duration)
+
+    supply = average("supply_w")
+    reference = average("reference_w")
+
+    # Core current per side against the replica's copy of the pin current
+    copy = REPLICA_RATIO * average("iref_pin_a")
+    if copy <= 0:
+        raise measure.MeasurementError("no current enters the reference pin")
+    errors = {side: 100 * (average(f"core_{side}_a") / copy - 1) for side in ("p", "n")}
+    progress(f"core {average('core_p_a') * 1e3:.4f} and {average('core_n_a') * 1e3:.4f} mA"
+             f" against {copy * 1e3:.4f} mA")
+
+    # Least Vds - Vdsat of the input devices and cascodes
+    margins = {name: float(np.min(data[f"margin_{name}"][window]))
+               for name in ("m1p", "m1n", "m3p", "m3n")}
     return {"gain_db": float(20 * np.log10(vout / vin)),
             "power_mw": float(1e3 * (supply + reference)),
             "supply_mw": float(1e3 * supply),
-            "reference_mw": float(1e3 * reference)}
+            "reference_mw": float(1e3 * reference),
+            "iref_v": average("iref_pin_v"),
+            "core_current_ma": average("core_p_a") * 1e3,
+            "core_current_error_pct": max(abs(value) for value in errors.values()),
+            "core_current_error_p_pct": errors["p"],
+            "core_current_error_n_pct": errors["n"],
+            "headroom_v": min(margins.values()),
+            "headroom_m1_v": min(margins["m1p"], margins["m1n"]),
+            "headroom_m3_v": min(margins["m3p"], margins["m3n"])}
 
 
 def stab(folder):
@@ -131,7 +162,65 @@ def stab(folder):
         "stab_points_per_decade")}
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab, "tran": tran}
+def drive_amplitude(dbm):
+    """Peak source voltage per side for an available power into 100 ohm."""
+    watts = 1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10)
+    return np.sqrt(8 * DIFFERENTIAL_OHM * watts) / 2
+
+
+def p1db_levels(folder):
+    """The levels that the deck wrote, in rising order, with their files."""
+    levels = {}
+    for path in folder.glob("p1db_*dbm.txt"):
+        match = P1DB_FILE.fullmatch(path.name)
+        if not match:
+            raise measure.MeasurementError(f"{path} names no input level")
+        levels[float(match.group(1))] = path
+    if not levels:
+        raise FileNotFoundError(f"no p1db_LEVELdbm.txt file in {folder}")
+    return sorted(levels.items())
+
+
+def p1db(folder):
+    levels = p1db_levels(folder)
+    progress(f"{len(levels)} levels from {levels[0][0]:g} to {levels[-1][0]:g} dBm")
+    gains = []
+    side_peak = None
+    for dbm, path in levels:
+        data = measure.read_wrdata(path, ["time", "vsrc", "vout_p", "vout_n"])
+        time = data["time"]
+
+        # Keep the last 10 ns
+        if time[-1] - time[0] < P1DB_WINDOW_S:
+            raise measure.MeasurementError(f"{path} is shorter than {P1DB_WINDOW_S * 1e9:g} ns")
+        window = time >= time[-1] - P1DB_WINDOW_S * (1 + 1e-9)
+        time = time[window]
+
+        # Check the source against the level in the file's name
+        source = measure.tone_amplitude(time, data["vsrc"][window], F0)
+        expected = 2 * drive_amplitude(dbm)
+        if abs(source / expected - 1) > 0.01:
+            raise measure.MeasurementError(
+                f"{path} has a {source * 1e3:.4g} mV source tone, not the {expected * 1e3:.4g} mV"
+                f" of {dbm:g} dBm")
+
+        # Gain against the source voltage, so that the input match stays inside the figure
+        output = measure.tone_amplitude(time, (data["vout_p"] - data["vout_n"])[window], F0)
+        gains.append(20 * np.log10(output / source))
+        progress(f"{dbm:+6.1f} dBm: gain {gains[-1]:.2f} dB")
+        if dbm == P1DB_CHECK_DBM:
+            side = data["vout_p"][window]
+            side_peak = float(np.max(np.abs(side - np.mean(side))))
+
+    if side_peak is None:
+        raise measure.MeasurementError(f"the sweep has no level at {P1DB_CHECK_DBM} dBm")
+    power = np.array([dbm for dbm, _ in levels])
+    point = measure.compression_point(power, gain_db=np.array(gains))
+    return {"ip1db_dbm": point, "p1db_small_signal_gain_db": float(gains[0]),
+            "vout_side_peak_m22dbm_v": side_peak}
+
+
+BENCHES = {"sp": sp, "noise": noise, "stab": stab, "tran": tran, "p1db": p1db}
 
 
 def main(arguments):

@@ -3,24 +3,24 @@
 import math
 from dataclasses import dataclass, fields
 
-# Device figures: sky130_fd_pr__nfet_01v8 W 50 um, L 0.15 um, nf 25, biased
-# as in lna_core (cascode of the same size, vcas 1.3 V, vdd 1.62 V, 1.5 mA
-# per side, Vgs 0.915 V, Vds 0.32 V, Vsb 0.076 V), tt corner, 27 C. gm, Cgs,
-# Cgd and Cgb come from an ngspice AC run of the device alone at that bias
-# and 2.44 GHz, driving the gate, the drain and the source in turn and
-# reading the gate current. gm_cascode is the cascode's operating-point gm
-# in an ngspice run of lna_core.
-DEVICE_GM = 12.63e-3
-DEVICE_GM_CASCODE = 14.14e-3
-DEVICE_CGS = 40.43e-15
-DEVICE_CGD = 12.70e-15
-DEVICE_CGB = 10.00e-15
+# Device figures: sky130_fd_pr__nfet_01v8 W 48 um, L 0.15 um, nf 24 (four units of
+# six fingers), biased as in the amplifier at tt, 27 C and 1.8 V (1.5 mA per side,
+# Vgs 0.917 V, Vds 0.347 V, Vsb 0.080 V, vcas 1.34 V from the replica). gm, Cgs, Cgd
+# and Cgb come from an ngspice AC run of the device alone at that bias and 2.44 GHz,
+# driving the gate, the drain, the source and the body in turn and reading the gate
+# current. gm_cascode is the cascode's operating-point gm in an ngspice run of the
+# whole amplifier.
+DEVICE_GM = 12.41e-3
+DEVICE_GM_CASCODE = 13.76e-3
+DEVICE_CGS = 38.85e-15
+DEVICE_CGD = 12.09e-15
+DEVICE_CGB = 9.62e-15
 
 # Gate of the input device, for the gate-resistance estimate. Poly sheet and poly
 # contact resistance are those of the extraction section of the kit's Magic
 # technology file (48.2 ohm per square, 152 ohm per contact).
 FINGER_WIDTH = 2.0e-6
-FINGER_COUNT = 25
+FINGER_COUNT = 24
 GATE_LENGTH = 0.15e-6
 POLY_SHEET = 48.2
 POLY_CONTACT = 152.0

@@ -1,9 +1,14 @@
 """Bench figures from synthetic run folders with known answers."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from lna import figures, measure, p1db
+from lna import figures, measure
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write_table(path, columns):
@@ -87,14 +92,21 @@ def test_noise_figure_refers_hot_source(tmp_path):
     assert results["nf_db"] == pytest.approx(10 * np.log10(1 + 358 / 290), abs=1e-3)
 
 
-def tran_folder(tmp_path, gain, supply_w):
+def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0):
     time = np.sort(np.concatenate([np.linspace(0, 25e-9, 9000),
                                    np.random.default_rng(7).uniform(0, 25e-9, 3000)]))
     tone = 1e-3 * np.sin(2 * np.pi * 2.44e9 * time)
+
+    # M1's margin dips by dip_v at 20 ns, inside the window
+    margin = 0.3 - dip_v * np.exp(-((time - 20e-9) / 0.2e-9) ** 2)
+    full = np.full(time.size, 1.0)
     write_table(tmp_path / "tran_wave.txt", {
         "time": time, "vin_p": tone / 2, "vin_n": -tone / 2, "vout_p": 1.7 + gain * tone / 2,
-        "vout_n": 1.7 - gain * tone / 2, "supply_w": np.full(time.size, supply_w),
-        "reference_w": np.full(time.size, 2e-4)})
+        "vout_n": 1.7 - gain * tone / 2, "supply_w": full * supply_w,
+        "reference_w": full * 2e-4, "iref_pin_a": full * 125e-6, "iref_pin_v": full * 1.34,
+        "core_p_a": full * core_a[0], "core_n_a": full * core_a[1],
+        "margin_m1p": margin, "margin_m1n": full * 0.31, "margin_m3p": full * 0.9,
+        "margin_m3n": full * 0.95})
     return tmp_path
 
 
@@ -103,12 +115,56 @@ def test_tran_gain_and_power(tmp_path):
     print(results)
     assert results["gain_db"] == pytest.approx(20.0, abs=0.01)
     assert results["power_mw"] == pytest.approx(5.2, rel=1e-6)
+    assert results["iref_v"] == pytest.approx(1.34, rel=1e-6)
 
 
 def test_tran_catches_factor_of_two(tmp_path):
     results = figures.tran(tran_folder(tmp_path, 20.0, 10e-3))
     assert results["gain_db"] == pytest.approx(26.02, abs=0.01)
     assert results["power_mw"] == pytest.approx(10.2, rel=1e-6)
+
+
+def test_tran_core_current_against_the_pin(tmp_path):
+    # 12 x 125 uA is 1.5 mA; the n side runs 4% high
+    results = figures.tran(tran_folder(tmp_path, 10.0, 5e-3, core_a=(1.5e-3, 1.56e-3)))
+    print(results)
+    assert results["core_current_error_p_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert results["core_current_error_n_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert results["core_current_error_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_tran_headroom_is_the_least_margin(tmp_path):
+    results = figures.tran(tran_folder(tmp_path, 10.0, 5e-3, dip_v=0.2))
+    print(results)
+    assert results["headroom_m1_v"] == pytest.approx(0.1, abs=2e-3)
+    assert results["headroom_m3_v"] == pytest.approx(0.9, rel=1e-6)
+    assert results["headroom_v"] == results["headroom_m1_v"]
+
+
+def test_tran_without_reference_current_fails(tmp_path):
+    folder = tran_folder(tmp_path, 10.0, 5e-3)
+    path = folder / "tran_wave.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("iref_pin_a")
+    rows = [lines[0]] + [" ".join("0" if index == column else word
+                                  for index, word in enumerate(line.split()))
+                         for line in lines[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasurementError, match="reference pin"):
+        figures.tran(folder)
+
+
+def test_replica_ratio_matches_the_cells():
+    # Sum the widths of the core's p-side input devices and of the replica's input device
+    def widths(cell, pattern):
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        return sum(float(width) for width in re.findall(pattern, text, re.MULTILINE))
+
+    core = widths("lna_core", r"^XM1[A-D] .*\bW=([0-9.]+)")
+    replica = widths("lna_bias", r"^XMrin .*\bW=([0-9.]+)")
+    print(f"core {core} um, replica {replica} um")
+    assert replica > 0
+    assert core / replica == pytest.approx(figures.REPLICA_RATIO, rel=1e-9)
 
 
 def test_missing_run_files_fail(tmp_path):
@@ -125,10 +181,87 @@ def test_garbled_run_file_fails(tmp_path):
 
 def test_drive_for_minus_22_dbm():
     # -22 dBm available from 100 ohm is 35.5 mV peak per side, open circuit
-    amplitude = p1db.drive_amplitude(-22)
+    amplitude = figures.drive_amplitude(-22)
     print(f"{amplitude * 1e3:.3f} mV")
     assert amplitude == pytest.approx(35.52e-3, rel=1e-3)
-    assert p1db.drive_amplitude(-16) == pytest.approx(2 * amplitude, rel=3e-3)
+    assert figures.drive_amplitude(-16) == pytest.approx(2 * amplitude, rel=3e-3)
+
+
+def compressing_gain_db(dbm):
+    # Flat at 15 dB up to -20 dBm, then 0.2 dB per dB, so 1 dB down at -15 dBm
+    return 15.0 - 0.2 * max(0.0, dbm + 20.0)
+
+
+def p1db_folder(tmp_path, levels, gain_db=compressing_gain_db, source_scale=1.0):
+    time = np.arange(0, 15e-9 + 1e-15, 2e-12)
+    phase = 2 * np.pi * 2.44e9 * time
+    for dbm in levels:
+        source = 2 * figures.drive_amplitude(dbm)
+        output = source * 10 ** (gain_db(dbm) / 20)
+        write_table(tmp_path / f"p1db_{dbm}dbm.txt", {
+            "time": time, "vsrc": source_scale * source * np.sin(phase),
+            "vout_p": 1.5 + output / 2 * np.sin(phase - 1.0),
+            "vout_n": 1.5 - output / 2 * np.sin(phase - 1.0)})
+    return tmp_path
+
+
+def test_p1db_of_known_compression(tmp_path):
+    results = figures.p1db(p1db_folder(tmp_path, [-40, -30, -22, -20, -17, -14, -11]))
+    print(results)
+    assert results["ip1db_dbm"] == pytest.approx(-15.0, abs=0.01)
+    assert results["p1db_small_signal_gain_db"] == pytest.approx(15.0, abs=0.01)
+
+    # -22 dBm is 71.0 mV differential at the source, 15 dB up and halved per side
+    # The window holds no whole number of periods, so its mean sits off the tone's centre.
+    side = 2 * figures.drive_amplitude(-22) * 10 ** (15 / 20) / 2
+    assert results["vout_side_peak_m22dbm_v"] == pytest.approx(side, rel=0.02)
+
+
+def test_p1db_takes_the_levels_from_the_files(tmp_path):
+    def gain_db(dbm):
+        return 21.0 - 0.5 * max(0.0, dbm + 12.0)
+
+    results = figures.p1db(p1db_folder(tmp_path, [-36, -22, -14, -12, -10, -8], gain_db))
+    assert results["ip1db_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert results["p1db_small_signal_gain_db"] == pytest.approx(21.0, abs=0.01)
+
+
+def test_p1db_without_files_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="p1db"):
+        figures.p1db(tmp_path)
+
+
+def test_p1db_with_garbled_file_fails(tmp_path):
+    folder = p1db_folder(tmp_path, [-40, -30, -22, -20, -17, -14, -11])
+    path = folder / "p1db_-20dbm.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError, match="non-numeric"):
+        figures.p1db(folder)
+
+
+def test_p1db_with_unnamed_level_fails(tmp_path):
+    folder = p1db_folder(tmp_path, [-40, -30, -22, -20, -17, -14, -11])
+    (folder / "p1db_highdbm.txt").write_text("time vsrc vout_p vout_n\n0 0 0 0\n")
+    with pytest.raises(measure.MeasurementError, match="names no input level"):
+        figures.p1db(folder)
+
+
+def test_p1db_needs_minus_22_dbm(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="-22 dBm"):
+        figures.p1db(p1db_folder(tmp_path, [-40, -30, -20, -17, -14, -11]))
+
+
+def test_p1db_catches_a_source_off_its_level(tmp_path):
+    folder = p1db_folder(tmp_path, [-40, -30, -22, -20, -17, -14, -11], source_scale=2.0)
+    with pytest.raises(measure.MeasurementError, match="source tone"):
+        figures.p1db(folder)
+
+
+def test_p1db_post_fails_on_empty_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["p1db"]) == 1
 
 
 def test_post_without_run_folder_fails(monkeypatch):
