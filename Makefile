@@ -1,44 +1,68 @@
 # poplna build and checks
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise stab tran p1db
+BENCHES := sp noise stab tran stress p1db
+LAYOUTS := lna_core lna_cex_bank
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test signoff sim sizing p1db-tank-codes clean
+# Put the environment's python3 first, because the bench scripts call python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# Python tests, then every sign-off configuration
-check: test signoff
+.PHONY: check test signoff sim layout sizing crossings clean
 
-test:
+# Python tests, the drawn blocks, then every sign-off configuration
+check: test layout signoff
+
+# Make the Python environment from requirements.txt when it is missing or older
+$(VENV)/ready: requirements.txt
+	@echo "make: creating $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
+# Draw each block from its Magic script into build/layout
+# Always rebuilt, because a planted layout fault patches a script in a copy of the tree.
+layout:
+	@mkdir -p build/layout
+	@set -e; for cell in $(LAYOUTS); do \
+	  echo "== layout $$cell"; \
+	  rm -f build/layout/$$cell.gds; \
+	  if ! magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1 \
+	     || [ ! -s build/layout/$$cell.gds ]; then \
+	    tail -n 30 build/layout/$$cell.log; echo "layout: $$cell failed" >&2; exit 1; \
+	  fi; \
+	  grep -E '^layout:' build/layout/$$cell.log || true; \
+	done
+
 # Run each configuration whole, check its corner coverage and print what is still open
-# A one-off tank code must never reach a sign-off run, so P1DB_TANK_CODE is cleared.
-signoff:
+signoff: $(VENV)/ready
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  env -u P1DB_TANK_CODE $(SIGNOFF) run $$config; \
-	  $(PYTHON) -m lna.corners signoff/$$name.limits.toml build/signoff/$$name/spec/values.csv signoff/pending $$name; \
+	  $(SIGNOFF) run $$config; \
+	  if [ -f signoff/$$name.limits.toml ]; then \
+	    $(PYTHON) -m lna.corners signoff/$$name.limits.toml build/signoff/$$name/spec/values.csv signoff/pending $$name; \
+	  fi; \
 	done
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-# The amplifier at tt: S11, gain, NF, mu, P1dB, power and the trimmed codes
-sim:
+# The amplifier at tt: S11, gain, NF, mu, stress, P1dB, power and the trimmed codes
+sim: $(VENV)/ready layout
 	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
 
-sizing:
+sizing: $(VENV)/ready
 	$(PYTHON) -m lna.sizing
 
-# One-off P1dB at each tank code, at tt, ff_cold, and ff_cold at 85 C and 1.62 V
-p1db-tank-codes:
-	@for code in 0 1 2 3; do \
-	  P1DB_TANK_CODE=$$code $(SIGNOFF) sim signoff/lna.toml p1db --corner tt --out build/p1db_tank/tt_$$code | head -n 1; \
-	  P1DB_TANK_CODE=$$code $(SIGNOFF) sim signoff/lna.toml p1db --corner ff_cold --out build/p1db_tank/ff_cold_$$code | head -n 1; \
-	  P1DB_TANK_CODE=$$code $(SIGNOFF) sim signoff/lna.toml p1db --corner ff_cold --at temp=85 --at vdd=1.62 --out build/p1db_tank/ff_hot_$$code | head -n 1; \
-	done
+# Sign-off benches at the crossings of the specification's ranges, written to doc/crossings.rst
+crossings: $(VENV)/ready layout
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) -m lna.crossings
 
 clean:
 	rm -rf build

@@ -2,10 +2,11 @@
 .subckt lna_bias iref gp gn vcas vdd vss
 
 * cascode level shift
-* iref enters through this resistor, so the pin and vcas sit a fixed drop above the replica
-* gate. M1's Vds then follows its Vgs with about 0.2 V over Vdsat at every corner and supply,
-* and the replica's cascode keeps its own Vgs less this drop, about 0.3 V, of Vds.
-XRshift iref grep vss sky130_fd_pr__res_high_po W=0.35 L=1.85
+* iref enters through this resistor, so the pin and vcas sit about 0.42 V above the replica
+* gate. M1's Vds then follows its Vgs, and keeps 0.15 V over Vdsat even with slow devices
+* and low resistors at 85 C and 1.62 V. The replica's cascode keeps its own Vgs less this
+* drop, 0.35 V or more over Vdsat at every corner.
+XRshift iref grep vss sky130_fd_pr__res_high_po W=0.35 L=2.4
 
 * replica of one side at 1/12 of its width (4 um against 48 um), fed by iref, 125 uA nominal
 * for 1.5 mA per side; 2 fingers of 2 um keep the finger geometry of the input pair
@@ -17,16 +18,16 @@ XMrin nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16
 * Six units of R_cm's res_high_po in series are 24 R_cm, the DC drop of R_cm at 1/12 of
 * the core's two-side current. Four more in parallel (25 ohm) copy the 3.7 mV that Ls's
 * 2.45 ohm loss drops at 1.5 mA to within 0.6 mV.
-XRrep1 nsrc nr1 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRrep2 nr1 nr2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRrep3 nr2 nr3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRrep4 nr3 nr4 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRrep5 nr4 nr5 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRrep6 nr5 nls vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRls1 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRls2 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRls3 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRls4 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRrep1 nsrc nr1 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRrep2 nr1 nr2 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRrep3 nr2 nr3 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRrep4 nr3 nr4 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRrep5 nr4 nr5 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRrep6 nr5 nls vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRls1 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRls2 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRls3 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRls4 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * replica gate filter
 XCgate grep vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32

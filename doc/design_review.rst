@@ -48,9 +48,10 @@ made on 2026-12-24, unless a row says otherwise.
      - high
      - One inverter per bit drives the hold resistors to the complement of the bit, so an off switch
        sits at vdd.
-     - ``p1db`` at every corner (-12.2, -15.0 and -12.4 dBm). A one-off ``p1db`` at each tank code
-       held by ``P1DB_TANK_CODE`` at tt, ff_cold and ff_cold at 85 C and 1.62 V gave -11.5 to
-       -14.3 dBm over all twelve runs.
+     - ``p1db`` at every corner (-12.2, -15.0 and -12.4 dBm). One-off ``p1db`` runs at each tank
+       code, held by an environment setting that has since been removed, at tt, ff_cold and ff_cold
+       at 85 C and 1.62 V gave -11.5 to -14.3 dBm over all twelve runs. The hold was later moved
+       to vdd/2 (R3-1).
    * - DR5
      - Both sides share the vss bond, so in common mode the 2 nH supply loop resonates near 0.8 GHz
        and mu_cm falls to 0.78 to 0.97.
@@ -76,8 +77,9 @@ made on 2026-12-24, unless a row says otherwise.
      - A planted 5 kohm bias resistor adds too little noise to fail the noise row, so the fault check
        would fail.
      - medium
-     - The planted slip is to be the bias resistor with its w and l swapped.
-     - Not built yet; the fault is on the pending list.
+     - The planted slip is the gate-feed resistor to ``inp`` with its w and l swapped.
+     - ``fault_bias_resistor`` in ``signoff/lna.toml``, ``fails = "spec:nf"``. On the schematic the
+       patched copy read 3.76 dB at tt and 4.58 dB at ss_hot (S11 -7.1 dB at tt).
    * - DR9
      - Swapping bank units 1 and 4 only reorders the codes, so a model fed each code's measured
        capacitance predicts the same reordered code.
@@ -94,8 +96,8 @@ made on 2026-12-24, unless a row says otherwise.
    * - DR11
      - A gate-resistance budget of 2 ohm cannot be met with 2 um fingers.
      - low
-     - Budget of 5 ohm or less. ``lna.sizing`` estimates 3.7 ohm with two poly contacts at each
-       finger end.
+     - Budget of 5 ohm or less. ``lna.sizing`` estimates 3.8 ohm for 24 fingers with two poly
+       contacts at each finger end.
      - ``noise`` carries 5 ohm in series with each gate and prints ``rgate_ohm``.
    * - R2-1
      - Each drawn block is to be extracted in its own configuration, while the amplifier rows read
@@ -108,3 +110,111 @@ made on 2026-12-24, unless a row says otherwise.
        for the bank fault.
      - Not built yet (no layout). The rule stands on the pending list as
        ``both_layouts_extracted``.
+
+Review of the first landed circuit and of the layout plan
+---------------------------------------------------------
+
+The first landed circuit was reviewed from its netlists and waveforms and rerun at six more
+corners (R3-1 to R3-6). The plan for the layout stage was then reviewed by hand arithmetic
+(R4-1 to R4-5). The "before" figures below come from the landed circuit (commit 53eae6f) with the
+present ``stress`` and ``tran`` decks copied in, and the "after" figures from
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` on the repaired schematic, both made on
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - An off tank switch had its gate at 0 V and its nodes held at vdd, and the nodes followed the
+       output swing. At -22 dBm the largest terminal-pair voltage of any MOS exceeded the supply by
+       0.189 V at tt, 0.167 V at ss_hot and 0.160 V at ff_cold, past the 1.95 V to which the
+       kit's 1.8 V models are valid.
+     - high
+     - Each bit's inverter drives a decoupled res_high_po divider that holds the off switch's nodes
+       near vdd/2, and at vss when the bit is high.
+     - Own row ``overstress`` (``stress.overstress_v`` at most 0.05 V, at tank code 0 and after
+       trim): +0.0064, +0.0083 and +0.0056 V at tt, ss_hot and ff_cold.
+   * - R3-2
+     - The ``iref`` pin's voltage, and so the compliance that the receiver's reference needs, was
+       stated nowhere.
+     - medium
+     - ``tran`` prints ``iref_v``, and the README's port table gives its range.
+     - ``tran`` at every corner: 1.344, 1.386 and 1.296 V at tt, ss_hot and ff_cold, up from 0.98,
+       1.02 and 0.95 V, because the level shift of R3-3 now sits between the pin and the replica.
+       At ss_hot this leaves the receiver's reference 0.23 V of compliance.
+   * - R3-3
+     - M1 kept 0.114 V of Vds over Vdsat at ss_hot (0.095 V in the review's run at 1.62 V), while
+       its comment claimed 0.18 V.
+     - medium
+     - vcas is taken from the ``iref`` pin, which sits a res_high_po level shift above the replica
+       gate, so M1's Vds follows its Vgs. The comment now says what the circuit does.
+     - Own row ``headroom`` (``tran.headroom_v`` at least 0.15 V, from bench-side sensing devices):
+       0.202, 0.178 and 0.229 V. Own row ``cascode_margin`` (M3 at the -22 dBm output peak, at
+       least 0.1 V): 1.005 V at ff_cold.
+   * - R3-4
+     - R_cm's short units were mostly head resistance while the replica's resistor was one long
+       strip, so their ratio moved from 23.3 to 24.9 over temperature and the core current drifted.
+     - low
+     - R_cm is four res_high_po units of 5.73 x 0.51 um in parallel, and the replica's source is six
+       of the same unit in series; the comments now say so.
+     - Own row ``core_current`` (at most 3% from 12 times the pin current): 0.83, 1.45 and 0.22%.
+       The crossings run adds ss at -40 C (``doc/crossings.rst``).
+   * - R3-5
+     - The induced gate noise uses tt's conductance at every corner and sits before the C_ex node,
+       about 0.1 dB pessimistic.
+     - low
+     - Kept on the safe side (3.49 mS, above the 3.38 mS that ``lna.sizing`` now gives at tt).
+     - The review's second NF method, run outside CI. The datasheet is to state it.
+   * - R3-6
+     - The tank switches and the replica carried drain and source perimeters of a single stripe,
+       which underestimated the tank bank's junction capacitance by several fF per node.
+     - low
+     - Every schematic MOS has the area and perimeter of its finger count.
+     - ``test_every_mos_has_junction_areas`` in ``tests/test_cells.py``. Tank code and gain before
+       and after the change alone: 2 and 21.438 to 21.436 dB at tt, 1 and 21.197 to 21.189 dB at
+       ss_hot, 3 and 21.936 dB at ff_cold.
+   * - R4-1
+     - Once the layout keys are set, the core's devices are renumbered, so an ``@m`` probe of the
+       core in ``tran`` would void the run and every row that it carries.
+     - high
+     - ``headroom_v`` comes from one-finger sensing devices outside the IP whose terminals copy the
+       core's node voltages (``benches/sensor.inc``); the core current from the Ls branch currents;
+       ``overstress_v`` from net voltages.
+     - ``tran`` and ``stress`` at every corner on the extracted netlists.
+   * - R4-2
+     - With the layout keys, ``p1db`` runs on the extracted netlists while the row reads "from a
+       schematic transient", and a bank fault that patches the schematic alone never reaches the
+       simulation.
+     - medium
+     - ``p1db`` runs on the extracted netlists, a stricter case, and the README gives its schematic
+       figure beside it. Layout faults patch the layout script and are rebuilt by ``make layout``.
+     - ``p1db`` at every corner; ``fault_cex_missing_via``.
+   * - R4-3
+     - Drawing removes the gate and source wire-load estimates, which could push ff_cold's C_ex code
+       to 7.
+     - medium
+     - The estimates of the routes between blocks stay in ``cells/lna.spice``, and the fixed MIM is
+       re-sized after the first extraction.
+     - ``sp`` at every corner on the extracted netlists, with its end-code flag.
+   * - R4-4
+     - The replica missed Ls's DC drop, and its cascode fell to about 0.04 V over Vdsat at the
+       lowest ``iref`` voltage with vcas at 0.85 vdd.
+     - medium
+     - Four more units in parallel in the replica's source copy Ls's 3.7 mV. The replica's cascode
+       has Vds of its own Vgs less the level shift, whatever the supply.
+     - Own rows ``core_current`` and ``headroom``; the crossings run adds ff at 85 C and 1.98 V.
+   * - R4-5
+     - R_tcm of 30 ohm held the outputs 0.095 V below vdd, so the output peak at -22 dBm passed the
+       supply and put M4's drain-to-body voltage 0.16 V over it at ff_cold.
+     - low
+     - R_tcm of about 100 ohm (res_generic_po 5 x 10.3 um) in the common-mode path only sets the
+       outputs about 0.3 V below vdd. The stress figure takes every pair of gate, drain, source and
+       body.
+     - Own row ``overstress``; ``stab`` at every corner (mu_cm 1.31, 1.24 and 1.31, common-mode
+       feedback ratio at most 0.41).

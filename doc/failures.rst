@@ -54,3 +54,36 @@ The first ``trim_search.inc`` kept its running best gain in the plot of the last
 new analysis hid it and the tank code came out empty. ngspice keeps a vector made by ``let`` in the
 current plot. The search now makes its running values in the ``const`` plot, which every later
 plot can read.
+
+Off tank switches above the supply
+----------------------------------
+
+The first tank bank held the nodes of an off switch at vdd through its hold resistors. The nodes
+follow the output swing, so at -22 dBm the gate-to-node voltage of an off switch exceeded the
+supply. The ``stress`` bench, run on the landed circuit with every pair of gate, drain, source and
+body, read 0.189 V over the supply at tt, 0.167 V at ss_hot and 0.160 V at ff_cold (the outputs
+also sat only 0.095 V below vdd with R_tcm at 30 ohm). Each bit's inverter now feeds a decoupled
+res_high_po divider that holds the off nodes near vdd/2, and R_tcm is 100 ohm, which sets the
+outputs about 0.3 V below vdd. The same bench reads +0.006 to +0.008 V on the repaired schematic.
+
+Input device headroom at low supply, second attempt
+---------------------------------------------------
+
+The earlier note's 0.18 V came from an operating point of the core alone at tt and 1.62 V. The
+whole amplifier in transient at ss_hot, with a sensing device that copies M1's terminal voltages,
+read 0.114 V, because vcas as a fraction of vdd does not follow M1's Vgs. vcas is now the ``iref``
+pin's voltage, a res_high_po level shift above the replica's gate, so it moves with Vgs over
+process and temperature. At first the shift was 2.8 kohm (W 0.35, L 1.85 um), which gave 0.178 V
+at ss_hot, but the crossings run read 0.110 V with slow devices and low resistors at 85 C and
+1.62 V, because the drop follows the resistor corner and Vdsat follows the devices. The shift is
+now 3.35 kohm (L 2.4 um), which read 0.15 V there in a one-off run. The cost is compliance at
+the ``iref`` pin, which now sits about 0.42 V above the replica's gate.
+
+Core current away from its copy
+-------------------------------
+
+The replica's source resistor was one long res_high_po strip while R_cm was four short units, so
+their ratio moved with temperature, and the replica did not copy the DC drop of Ls. ``tran``
+read the core current 2.75% from 12.5 times the pin current at ff_cold. Both are now built from
+one 5.73 x 0.51 um unit, six in series in the replica plus four in parallel that copy Ls's 3.7 mV.
+The error is now 0.22 to 1.45% over the three corners.
