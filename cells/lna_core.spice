@@ -23,9 +23,11 @@ XM4 outn vcas xn vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 p
 * common-mode source resistor
 * Four res_high_po units in parallel give about 25 ohm. The replica's source resistor is
 * made of the same unit in series, so the two ratios stay exact over process and temperature.
-XRCM1 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRCM2 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRCM3 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRCM4 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* The unit is 0.51 um long, the shortest that Magic's rules pass, which is 0.6% more
+* resistance than 0.5 um. The replica's units must have the same length.
+XRCM1 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRCM2 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRCM3 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRCM4 scm vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends lna_core
