@@ -17,15 +17,16 @@ XLs_n srcn scm ind_q l=1.6n q=10
 XLt_p outp tcm ind_q l=2n q=10
 XLt_n outn tcm ind_q l=2n q=10
 
-* wire-load estimates until the blocks are drawn
-* core and C_ex banks: gate and source wiring of each side
-Cw_gate_p inp vss 15f
-Cw_gate_n inn vss 15f
-Cw_src_p srcp vss 10f
-Cw_src_n srcn vss 10f
-* core drains and tank bank: output wiring
-Cw_out_p outp vss 20f
-Cw_out_n outn vss 20f
-* bias: cascode gate line
+* wire-load estimates of the routes between blocks
+* The core and the C_ex banks are drawn, so their own wiring comes from extraction. Each
+* route below is taken as about 50 um on metal3 or metal4 at 0.1 fF/um.
+Cw_gate_p inp vss 5f
+Cw_gate_n inn vss 5f
+Cw_src_p srcp vss 5f
+Cw_src_n srcn vss 5f
+* core to the tank bank and tank inductors, which are not drawn
+Cw_out_p outp vss 10f
+Cw_out_n outn vss 10f
+* bias to the core's cascode gates
 Cw_vcas vcas vss 10f
 .ends lna

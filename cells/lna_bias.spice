@@ -9,10 +9,14 @@
 XRshift iref grep vss sky130_fd_pr__res_high_po W=0.35 L=2.4
 
 * replica of one side at 1/12 of its width (4 um against 48 um), fed by iref, 125 uA nominal
-* for 1.5 mA per side; 2 fingers of 2 um keep the finger geometry of the input pair
-XMrep grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* for 1.5 mA per side
+* Each finger is its own 2 um device, as in the extracted core. Written as W=4 nf=2, the
+* replica left the extracted core's current 3.4% high at ff_cold.
+XMrepA grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrepB grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 * gate on the cascode drain, so the pair works as a cascoded diode
-XMrin nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMrinA nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrinB nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 
 * replica source resistor
 * Six units of R_cm's res_high_po in series are 24 R_cm, the DC drop of R_cm at 1/12 of

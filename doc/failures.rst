@@ -87,3 +87,50 @@ their ratio moved with temperature, and the replica did not copy the DC drop of 
 read the core current 2.75% from 12.5 times the pin current at ff_cold. Both are now built from
 one 5.73 x 0.51 um unit, six in series in the replica plus four in parallel that copy Ls's 3.7 mV.
 The error is now 0.22 to 1.45% over the three corners.
+
+Resistor implant lost from the GDS
+----------------------------------
+
+In the first drawing of both blocks, the GDS written after Magic's full DRC check held no
+resistor implant layer, so every res_high_po came back from extraction as res_generic_po and LVS
+failed. The layout scripts now write the GDS before they run the DRC check.
+
+R_cm units under the minimum resistor length
+--------------------------------------------
+
+Magic draws a res_high_po body 0.16 um shorter than its length, so the 0.5 um units of R_cm and
+the replica left a body under the 0.35 um minimum and gave four DRC errors. The unit is now
+0.51 um long in both blocks, which raises each unit by 0.6%.
+
+C_ex codes after the first extraction
+-------------------------------------
+
+With both blocks extracted and the bank unchanged (fixed MIM 6.6 um, units 3.07 um, switches
+9 um), ``sp`` chose C_ex codes 1, 0 and 3 at tt, ss_hot and ff_cold. The drawn bank read 161.5 fF
+at code 0 against 129.2 fF on its schematic (``cex_block`` at tt), from its wiring, the dummies
+beside g and the MIM bottom plates, and the step fell from 15.3 to 13.6 fF. The step was widened
+to about 19 fF (units 3.72 um, switches 17.5 um, hold resistors 110 um to keep the off-state Q
+near 25), and the fixed MIM shrank to 2.8 um. The first try with 13.2 um switches read a bank Q
+of 26 at ss_hot with every switch on, under the 30 of the budget. The codes are now 3, 2 and 5.
+
+Negative input resistance near 9 GHz with the wider C_ex switches
+-----------------------------------------------------------------
+
+With the wider bank and both blocks extracted, ``stab`` at ff_cold read mu_dm -0.999 at 8.9 GHz,
+where abs(S11) of the differential mode reached 1.0001; tt and ss_hot stayed at 1.007. The same
+run on the schematic with the new bank failed too, and with the old bank it passed, so the bank
+was the cause and not the extraction. The switch gates sat on the code lines, which are an AC
+ground in differential mode, so the on switches put their channel capacitance (about 24 fF each
+at 17.5 um) from s to ground. With Ls that turned the source impedance capacitive above about
+8 GHz, and a capacitive source gives a negative input resistance. Each bit now feeds its gates
+through about 20 kohm inside the bank, so the gates follow the channel at RF. mu_dm is back to
+1.007 at ff_cold, and the off-state Q of the bank rose from 24 to 31.
+
+Replica against the extracted core
+----------------------------------
+
+With the core extracted, ``tran`` at ff_cold read the core current 3.4% above 12 times the pin
+current, against 0.2% on the schematic, and 1.2% low at ss_hot against 1.4% high. The extracted
+core has each 2 um finger as its own device, while the replica was one W=4, nf=2 device. With the
+replica written as two 2 um devices in a one-off run, the error fell to 1.47% at ff_cold and
+0.42% at ss_hot, so the replica now has that form.

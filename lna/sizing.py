@@ -50,7 +50,7 @@ class Inputs:
     c_block: float = 10e-12
     q_lg: float = 30.0
     q_ls: float = 10.0
-    step_fraction: float = 0.075
+    step_fraction: float = 0.088
 
     def __post_init__(self):
         for field in fields(self):
@@ -77,7 +77,7 @@ SOURCES = {
     "c_block": "board DC block",
     "q_lg": "specification, off-chip L_G",
     "q_ls": "specification, on-chip Ls",
-    "step_fraction": "sp runs at ss_hot and ff_cold, C_ex bank step",
+    "step_fraction": "drawn bank, 19 fF step extracted at tt",
 }
 
 UNITS = {

@@ -161,7 +161,7 @@ def test_replica_ratio_matches_the_cells():
         return sum(float(width) for width in re.findall(pattern, text, re.MULTILINE))
 
     core = widths("lna_core", r"^XM1[A-D] .*\bW=([0-9.]+)")
-    replica = widths("lna_bias", r"^XMrin .*\bW=([0-9.]+)")
+    replica = widths("lna_bias", r"^XMrin[A-Z]? .*\bW=([0-9.]+)")
     print(f"core {core} um, replica {replica} um")
     assert replica > 0
     assert core / replica == pytest.approx(figures.REPLICA_RATIO, rel=1e-9)
