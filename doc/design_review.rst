@@ -40,8 +40,8 @@ made on 2026-12-24, unless a row says otherwise.
      - high
      - The schematic carries wire-load estimates and the bank is centred on them. The step was
        widened to 7.5% of Ct after the first corner runs (see the failure notes).
-     - ``sp`` at every corner prints the codes and ``cex_code_at_end``: codes 4, 2 and 6 at tt,
-       ss_hot and ff_cold, none at an end.
+     - ``sp`` at every corner prints the codes and ``cex_code_at_end``. On the extracted blocks the
+       codes are 3, 2 and 5 at tt, ss_hot and ff_cold, after the re-centring of R4-3.
    * - DR4
      - Tank switch nodes held at vss follow the output swing, so an off switch conducts from about
        -23 dBm and P1dB fails at codes that leave a unit off.
@@ -78,8 +78,12 @@ made on 2026-12-24, unless a row says otherwise.
        would fail.
      - medium
      - The planted slip is the gate-feed resistor to ``inp`` with its w and l swapped.
-     - ``fault_bias_resistor`` in ``signoff/lna.toml``, ``fails = "spec:nf"``. On the schematic the
-       patched copy read 3.76 dB at tt and 4.58 dB at ss_hot (S11 -7.1 dB at tt).
+     - ``fault_bias_resistor`` in ``signoff/lna.toml``. On the schematic the patched copy read NF
+       3.76 dB at tt and 4.58 dB at ss_hot, which fails the noise row by 0.08 dB. With both blocks
+       extracted it reads 3.50, 4.36 and 2.64 dB at tt, ss_hot and ff_cold, inside the row, while
+       S11 reads -7.7, -8.6 and -6.9 dB (the 2 pF replica filter a few ohms from the gate). The
+       fault is therefore aimed at the S11 row (``fails = "spec:s11"``), which it fails at every
+       corner; no run shows it failing the noise row.
    * - DR9
      - Swapping bank units 1 and 4 only reorders the codes, so a model fed each code's measured
        capacitance predicts the same reordered code.
@@ -108,8 +112,8 @@ made on 2026-12-24, unless a row says otherwise.
      - Once both blocks are drawn, both get their layout keys in ``signoff/lna.toml``, so every
        locked row but ``p1db`` runs with both extracted netlists together, and a schematic run stays
        for the bank fault.
-     - Not built yet (no layout). The rule stands on the pending list as
-       ``both_layouts_extracted``.
+     - Both blocks carry their layout keys in ``signoff/lna.toml``, so every row runs on both
+       extracted netlists together. The bias fault runs on the schematic bias block.
 
 Review of the first landed circuit and of the layout plan
 ---------------------------------------------------------
@@ -117,9 +121,9 @@ Review of the first landed circuit and of the layout plan
 The first landed circuit was reviewed from its netlists and waveforms and rerun at six more
 corners (R3-1 to R3-6). The plan for the layout stage was then reviewed by hand arithmetic
 (R4-1 to R4-5). The "before" figures below come from the landed circuit (commit 53eae6f) with the
-present ``stress`` and ``tran`` decks copied in, and the "after" figures from
-``signoff sim signoff/lna.toml BENCH --corner CORNER`` on the repaired schematic, both made on
-2026-12-24.
+present ``stress`` and ``tran`` decks copied in, on the schematic. The "after" figures come from
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` at commit b7f6464, with both drawn blocks
+extracted, unless a row says otherwise. All were made on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +143,18 @@ present ``stress`` and ``tran`` decks copied in, and the "after" figures from
      - Each bit's inverter drives a decoupled res_high_po divider that holds the off switch's nodes
        near vdd/2, and at vss when the bit is high.
      - Own row ``overstress`` (``stress.overstress_v`` at most 0.05 V, at tank code 0 and after
-       trim): +0.0064, +0.0083 and +0.0056 V at tt, ss_hot and ff_cold.
+       trim): +0.017, +0.017 and +0.018 V at tt, ss_hot and ff_cold, set by the on C_ex switches,
+       whose gates follow the channel through their feed resistors (+0.006 to +0.009 V on the
+       repaired schematic before those resistors).
    * - R3-2
      - The ``iref`` pin's voltage, and so the compliance that the receiver's reference needs, was
        stated nowhere.
      - medium
      - ``tran`` prints ``iref_v``, and the README's port table gives its range.
-     - ``tran`` at every corner: 1.344, 1.386 and 1.296 V at tt, ss_hot and ff_cold, up from 0.98,
+     - ``tran`` at every corner: 1.407, 1.459 and 1.349 V at tt, ss_hot and ff_cold, up from 0.98,
        1.02 and 0.95 V, because the level shift of R3-3 now sits between the pin and the replica.
-       At ss_hot this leaves the receiver's reference 0.23 V of compliance.
+       At ss_hot this leaves the receiver's reference 0.16 V of compliance, and 0.14 V at ss,
+       -40 C and 1.62 V in the crossings run.
    * - R3-3
      - M1 kept 0.114 V of Vds over Vdsat at ss_hot (0.095 V in the review's run at 1.62 V), while
        its comment claimed 0.18 V.
@@ -155,16 +162,17 @@ present ``stress`` and ``tran`` decks copied in, and the "after" figures from
      - vcas is taken from the ``iref`` pin, which sits a res_high_po level shift above the replica
        gate, so M1's Vds follows its Vgs. The comment now says what the circuit does.
      - Own row ``headroom`` (``tran.headroom_v`` at least 0.15 V, from bench-side sensing devices):
-       0.202, 0.178 and 0.229 V. Own row ``cascode_margin`` (M3 at the -22 dBm output peak, at
-       least 0.1 V): 1.005 V at ff_cold.
+       0.258, 0.235 and 0.282 V, against 0.305, 0.114 and 0.505 V before. Own row
+       ``cascode_margin`` (M3 at the -22 dBm output peak, at least 0.1 V): 0.689, 0.441 and
+       0.948 V. The crossings run reads 0.151 V at its worst (``doc/crossings.rst``).
    * - R3-4
      - R_cm's short units were mostly head resistance while the replica's resistor was one long
        strip, so their ratio moved from 23.3 to 24.9 over temperature and the core current drifted.
      - low
      - R_cm is four res_high_po units of 5.73 x 0.51 um in parallel, and the replica's source is six
        of the same unit in series; the comments now say so.
-     - Own row ``core_current`` (at most 3% from 12 times the pin current): 0.83, 1.45 and 0.22%.
-       The crossings run adds ss at -40 C (``doc/crossings.rst``).
+     - Own row ``core_current`` (at most 3% from 12 times the pin current): 0.80, 0.42 and 1.47%,
+       against 0.67, 1.53 and 2.75% before. The crossings run adds ss at -40 C (0.38%).
    * - R3-5
      - The induced gate noise uses tt's conductance at every corner and sits before the C_ex node,
        about 0.1 dB pessimistic.
@@ -178,7 +186,7 @@ present ``stress`` and ``tran`` decks copied in, and the "after" figures from
      - Every schematic MOS has the area and perimeter of its finger count.
      - ``test_every_mos_has_junction_areas`` in ``tests/test_cells.py``. Tank code and gain before
        and after the change alone: 2 and 21.438 to 21.436 dB at tt, 1 and 21.197 to 21.189 dB at
-       ss_hot, 3 and 21.936 dB at ff_cold.
+       ss_hot, 3 and 21.936 dB at ff_cold, on the schematic.
    * - R4-1
      - Once the layout keys are set, the core's devices are renumbered, so an ``@m`` probe of the
        core in ``tran`` would void the run and every row that it carries.
@@ -201,14 +209,19 @@ present ``stress`` and ``tran`` decks copied in, and the "after" figures from
      - medium
      - The estimates of the routes between blocks stay in ``cells/lna.spice``, and the fixed MIM is
        re-sized after the first extraction.
-     - ``sp`` at every corner on the extracted netlists, with its end-code flag.
+     - ``sp`` at every corner on the extracted netlists, with its end-code flag. The first
+       extraction trimmed to codes 1, 0 and 3, so the step was widened to about 19 fF and the
+       fixed MIM shrunk (see the failure notes). The codes are now 3, 2 and 5, and 2 to 5 over the
+       crossings.
    * - R4-4
      - The replica missed Ls's DC drop, and its cascode fell to about 0.04 V over Vdsat at the
        lowest ``iref`` voltage with vcas at 0.85 vdd.
      - medium
      - Four more units in parallel in the replica's source copy Ls's 3.7 mV. The replica's cascode
        has Vds of its own Vgs less the level shift, whatever the supply.
-     - Own rows ``core_current`` and ``headroom``; the crossings run adds ff at 85 C and 1.98 V.
+     - Own rows ``core_current`` and ``headroom``; the crossings run adds ff at 85 C and 1.98 V
+       (1.34% and 0.245 V). A one-off operating point put the replica's cascode 0.35 V or more over
+       Vdsat at tt, ss_hot, ff_cold, ff_cold with high resistors and ff at 85 C and 1.98 V.
    * - R4-5
      - R_tcm of 30 ohm held the outputs 0.095 V below vdd, so the output peak at -22 dBm passed the
        supply and put M4's drain-to-body voltage 0.16 V over it at ff_cold.
@@ -216,5 +229,6 @@ present ``stress`` and ``tran`` decks copied in, and the "after" figures from
      - R_tcm of about 100 ohm (res_generic_po 5 x 10.3 um) in the common-mode path only sets the
        outputs about 0.3 V below vdd. The stress figure takes every pair of gate, drain, source and
        body.
-     - Own row ``overstress``; ``stab`` at every corner (mu_cm 1.31, 1.24 and 1.31, common-mode
-       feedback ratio at most 0.41).
+     - Own row ``overstress``; ``stab`` at every corner (mu_cm 1.217, 1.180 and 1.184). The
+       common-mode feedback ratio reaches 0.67 at 10 GHz, over its 0.5 budget (see the failure
+       notes).

@@ -134,3 +134,23 @@ current, against 0.2% on the schematic, and 1.2% low at ss_hot against 1.4% high
 core has each 2 um finger as its own device, while the replica was one W=4, nf=2 device. With the
 replica written as two 2 um devices in a one-off run, the error fell to 1.47% at ff_cold and
 0.42% at ss_hot, so the replica now has that form.
+
+Common-mode feedback ratio over its budget at 10 GHz
+----------------------------------------------------
+
+With both blocks extracted, ``stab`` reads the common-mode feedback ratio at 0.67 (tt), 0.67
+(ss_hot) and 0.68 (ff_cold), each at the 10 GHz end of the sweep, against a design budget of 0.5.
+The schematic with the old bank read 0.33 to 0.41, and a one-off schematic run with the wider
+bank and its gate feeds read 0.52 at ff_cold, so both the wider bank and the extracted wiring
+raise it. The rows hold: mu_cm is 1.217, 1.180 and 1.184. The cause within the bank has not been
+isolated, and the budget stays missed.
+
+Bias-resistor fault inside the noise row
+----------------------------------------
+
+The planted fault swaps the width and length of the gate feed to inp, which leaves the replica's
+2 pF filter about 5 ohm from the gate. On the schematic it failed the noise row at ss_hot by
+0.08 dB (4.58 dB). In the first CI run on the extracted blocks (commit b7f6464) the patched copy
+read 3.50, 4.36 and 2.64 dB at tt, ss_hot and ff_cold, so the fault check failed. A one-off
+``sp`` run of the same copy read S11 -7.7, -8.6 and -6.9 dB, so the fault is now aimed at the
+S11 row.

@@ -1,5 +1,7 @@
 # poplna C_ex bank layout
 
+source layout/shapes.tcl
+
 # Sizes
 # These must equal the W, L and l of cells/lna_cex_bank.spice.
 set fixed_side 2.8
@@ -30,19 +32,6 @@ set segment_max 20.0
 set gate_pitch 0.6
 set ring_width 0.5
 set ring_space 1.0
-
-proc to_grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc um {value} {
-    return [format %.3fum [to_grid $value]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
 
 # Paint a square contact with metal pads round it
 proc via {layer x y size pads} {
@@ -94,22 +83,6 @@ proc corner {name x y} {
     select cell $name
     move to [um $x] [um $y]
     select clear
-}
-
-# Draw a substrate tap bar with its contacts up to metal1
-proc tap {x0 y0 x1 y1} {
-    rect psd $x0 $y0 $x1 $y1
-    rect psc [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect li $x0 $y0 $x1 $y1
-    rect mcon [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect m1 $x0 $y0 $x1 $y1
-}
-
-# Label a port on a metal rectangle
-proc pin {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
 }
 
 # Land a vertical on its bit's bar

@@ -1,5 +1,7 @@
 # poplna input core layout
 
+source layout/shapes.tcl
+
 # Device grid
 # The generator draws L = 0.15 fingers on a 0.48 um pitch. The p side is drawn in the upper
 # half and turned half a revolution about the origin for the n side, so both sides see the
@@ -37,15 +39,6 @@ set resistor_half_x 2.54
 set resistor_half_y 3.065
 set resistor_gap 1.0
 set resistor_clearance 0.5
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 # Paint a rectangle and its half-turn image
 proc twin {layer x0 y0 x1 y1} {
@@ -148,22 +141,6 @@ proc gate_tab {x bar track} {
         twin m1 [expr {$x - 0.16}] [expr {$track - 0.16}] [expr {$x + 0.16}] [expr {$bar + 0.1}]
     }
     via1 $x $track
-}
-
-# Draw a substrate tap bar with its contacts up to metal1
-proc tap {x0 y0 x1 y1} {
-    rect psd $x0 $y0 $x1 $y1
-    rect psc [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect li [expr {$x0 + 0.08}] [expr {$y0 + 0.08}] [expr {$x1 - 0.08}] [expr {$y1 - 0.08}]
-    rect mcon [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect m1 $x0 $y0 $x1 $y1
-}
-
-# Label a port on a metal rectangle
-proc pin {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
 }
 
 proc track {offsets net} {

@@ -17,91 +17,138 @@ bias. The codes are static pins, so the IP contains no logic.
          codes cex0..cex2            +- srcp srcn -+          |
                                        Ls     Ls              mixer_load (benches)
                                         +- scm -+-- R_cm -- vss
- iref -- lna_bias: replica mirror, res_high_po feeds to the gates, vcas divider, damped decoupling
+ iref -- lna_bias: replica mirror, res_high_po feeds to the gates, vcas level shift, damped decoupling
 ```
 
 ## Results
 
-Every figure below comes from the schematic (leaf blocks as transistors with wire-load
-estimates, lumped inductors), made by `signoff run signoff/lna.toml` on 2026-12-24 on commit
-2f0c41c. The verdict of that run is SIGNOFF OPEN: the trim rows are open because the model and its
-trim bench are not built yet, and no block is drawn yet, so no row is signed off on an extracted
-netlist.
+The core (`lna_core`) and both C_ex banks (`lna_cex_bank`) are drawn in Magic and simulated from
+their extracted netlists (capacitance only). The bias block, the tank bank and the inductors are
+still schematic: transistors, lumped inductors, and wire-load estimates for the routes between
+blocks. Every figure below comes from `signoff run signoff/lna.toml`, run by CI (`bash .ci/run`
+on a clean clone) on 2026-12-24 at commit b7f6464, with both extracted netlists in every bench.
+signoff reports these rows as met on the schematic, because the bias block and the tank bank
+are not drawn. Its spec check reads OPEN, because the trim rows wait for the model.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
-| S11 across 2.40 to 2.48 GHz, after trim | -10 dB or less | -18.6 dB | -20.5 dB | -16.7 dB | met on the schematic |
-| voltage gain at 2.44 GHz into the mixer load | 10 dB or more | 21.4 dB | 21.2 dB | 21.9 dB | met on the schematic |
-| noise figure at 2.44 GHz, 290 K source | 4.5 dB or less | 2.40 dB | 3.04 dB | 1.67 dB | met on the schematic |
-| mu, differential mode, 0.1 to 10 GHz | above 1 | 1.008 | 1.007 | 1.008 | met on the schematic |
-| mu, common mode, 0.1 to 10 GHz | above 1 | 1.424 | 1.472 | 1.361 | met on the schematic |
-| input 1 dB compression, schematic transient | -22 dBm or more | -12.2 dBm | -15.0 dBm | -12.4 dBm | met on the schematic |
+| S11 across 2.40 to 2.48 GHz, after trim | -10 dB or less | -20.8 dB | -19.2 dB | -18.8 dB | met |
+| voltage gain at 2.44 GHz into the mixer load | 10 dB or more | 22.3 dB | 21.8 dB | 22.3 dB | met |
+| noise figure at 2.44 GHz, 290 K source | 4.5 dB or less | 2.32 dB | 2.98 dB | 1.69 dB | met |
+| mu, differential mode, 0.1 to 10 GHz | above 1 | 1.0076 | 1.0068 | 1.0071 | met |
+| mu, common mode, 0.1 to 10 GHz | above 1 | 1.217 | 1.180 | 1.184 | met |
+| input 1 dB compression, transient | -22 dBm or more | -13.4 dBm | -13.9 dBm | -13.4 dBm | met |
 | C_ex code, model against transistor sweep | 1 LSB or less | | | | open: no model yet |
 | tank code, model against transistor sweep | 1 LSB or less | | | | open: no model yet |
 | model S11 minimum against the transistors' | 1.5% or less | | | | open: no model yet |
-| supply power, reference included | 12 mW or less at tt | 5.57 mW | (4.86 mW) | (6.32 mW) | met on the schematic |
-| whole amplifier in transient at tt | 10 dB or more | 21.4 dB | | | met on the schematic |
-| whole amplifier in transient | 10 dB or more | 21.4 dB | 21.2 dB | 21.9 dB | met on the schematic |
-| S11 with mismatch, 8 samples at tt | -10 dB or less | -18.58 dB worst | | | met on the schematic |
-| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | 2.43 dB worst | | | met on the schematic |
-| stretch: noise figure at tt | 3 dB or less | 2.40 dB | | | met on the schematic |
-| stretch: gain at tt | 15 dB or more | 21.4 dB | | | met on the schematic |
+| supply power, reference included | 12 mW or less at tt | 5.68 mW | (4.82 mW) | (6.52 mW) | met |
+| whole amplifier in transient at tt | 10 dB or more | 22.3 dB | | | met |
+| whole amplifier in transient | 10 dB or more | 22.3 dB | 21.8 dB | 22.3 dB | met |
+| S11 with mismatch, 8 samples at tt | -10 dB or less | -20.5 dB worst | | | met |
+| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | 2.33 dB worst | | | met |
+| stretch: noise figure at tt | 3 dB or less | 2.32 dB | | | met |
+| stretch: gain at tt | 15 dB or more | 22.3 dB | | | met |
 
 The power in parentheses is printed by the same transient at the other corners, which the
-specification does not bound. The codes chosen by the trim search in that run are:
+specification does not bound.
+
+The specification asks for P1dB from a schematic transient. The row above runs on the extracted
+blocks, which is the stricter case. The same deck on the schematic
+(`signoff sim signoff/lna.toml p1db --corner CORNER --schematic`, run on 2026-12-24 at commit
+b7f6464) gives -12.8 dBm at tt, -13.1 dBm at ss_hot and -13.1 dBm at ff_cold. Without the drawn
+blocks' wiring the schematic trims to C_ex codes 5, 4 and 7 there, because the bank is centred
+on the extracted blocks.
+
+The project's own rows, from the same run, hold the repairs of the circuit's reviews:
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| voltage between two terminals of any MOS over the supply, -22 dBm, tank code 0 and trimmed | 0.05 V or less | +0.017 V | +0.017 V | +0.018 V |
+| least Vds - Vdsat of the input devices and cascodes | 0.15 V or more | 0.258 V | 0.235 V | 0.282 V |
+| least cascode Vds - Vdsat at the -22 dBm output peak | 0.1 V or more | 0.689 V | 0.441 V | 0.948 V |
+| core current per side against 12 times the `iref` current | 3% or less | 0.80% | 0.42% | 1.47% |
+
+The trim search chose these codes in that run:
 
 | corner | C_ex code | tank code |
 |---|---|---|
-| tt | 4 | 2 |
+| tt | 3 | 2 |
 | ss_hot | 2 | 1 |
-| ff_cold | 6 | 3 |
+| ff_cold | 5 | 3 |
 
-No C_ex code sits at 0 or 7, which leaves two codes at ss_hot for the capacitance that extraction
-will add. The tank sits on its top code at ff_cold. In the same run the differential output at
--22 dBm is 0.25 V peak per side or less at every corner, the common-mode feedback ratio is at
-most 0.36 and the differential one at most 0.03.
+No C_ex code sits at 0 or 7. The tank sits on its top code at ff_cold, where the gain is 22.3 dB.
+`make crossings` runs the shortest benches at nine more corners (the skewed processes, slow and
+cold, fast and hot at both supply ends, and the passives against the transistor extremes); every
+row holds there, and `doc/crossings.rst` gives each figure and its run.
 
 The noise figure carries two estimates, because the kit's device cards model neither:
 - induced gate noise, added at each input device as a 1 ohm resistor whose noise drives a
-  transconductance of 3.49 mS across gate and source (delta = 2 at the typical operating point,
-  uncorrelated with the drain noise, held at every corner). It is 0.7 to 0.8% of the output noise.
-- gate resistance, 5 ohm in series with each gate. `python3 -m lna.sizing` estimates 3.7 ohm for
-  25 fingers of 2 um with two poly contacts at each end.
+  transconductance of 3.49 mS across gate and source (delta = 2, uncorrelated with the drain
+  noise, held at every corner). `python3 -m lna.sizing` gives 3.38 mS at tt, so the estimate is
+  on the safe side, about 0.1 dB pessimistic at the other corners. It is 0.6 to 0.8% of the
+  output noise.
+- gate resistance, 5 ohm in series with each gate. `python3 -m lna.sizing` estimates 3.8 ohm for
+  24 fingers of 2 um with two poly contacts at each end, which the layout draws.
 
 The source resistors are simulated at the corner's temperature, and the noise figure is referred
 to a 290 K source by scaling the source's own share of the output noise by 290/T.
+
+## Layout
+
+| block | size | area | picture |
+|---|---|---|---|
+| `lna_core` | 33.3 x 18.5 um | 615 um2 | `doc/layout_lna_core.png` |
+| `lna_cex_bank`, one per side | 41.7 x 67.6 um | 2835 um2 | `doc/layout_lna_cex_bank.png` |
+
+The areas are those that `signoff run` reports for each block's configuration. The input pair is
+four units per side in a common-centroid array (ABBA over BAAB) with shorted dummies at both
+ends, gate contacts at both ends of every 2 um finger, and the cascodes above and below. The bank
+holds its seven unit MIMs common-centroid inside a ring of shorted dummy units, with the switches,
+their hold resistors and the three gate feeds under the array. Extraction adds 117 fF of wiring
+capacitance to the core (17.5 fF on each gate, 21.0 fF on each source, 32.3 fF on each cascode
+source) and 163 fF to each bank (21.6 fF on g, 65.7 fF on s). Each block's own configuration
+(`signoff/lna_core.toml`, `signoff/lna_cex_bank.toml`) runs DRC, LVS and extraction and holds a
+row on the block alone: the input devices' gm and gate capacitance, and the bank's capacitance
+and Q at codes 0 and 7.
+
+![lna_core](doc/layout_lna_core.png)
+
+![lna_cex_bank](doc/layout_lna_cex_bank.png)
 
 ## Using it
 
 You need these tools on the machine:
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
-- Python 3.11 with the packages of `requirements.txt`: NumPy, scikit-rf (its `se2gmm` does the
-  mixed-mode conversion of the stability bench) and pytest.
+- ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`.
+- Python 3.11. The Makefile makes its own environment in `build/venv` from `requirements.txt`:
+  NumPy, scikit-rf (its `se2gmm` does the mixed-mode conversion of the stability bench), pytest
+  and KLayout's Python module (for the layout pictures).
 
-The main job runs every bench of the amplifier at tt and prints S11, gain, NF, mu, P1dB, power and
-the trimmed codes:
+The main job draws both blocks, then runs every bench of the amplifier at tt on the extracted
+blocks and prints S11, gain, NF, mu, the stress and headroom figures, P1dB, power and the trimmed
+codes:
 
     make sim
 
-The test command runs the Python tests, then `signoff run` on each configuration in `signoff/`,
-checks that every row that is not pending has a figure at each of its corners, and prints
-`signoff/pending`:
+The test command runs the Python tests, draws both blocks, runs `signoff run` on each
+configuration in `signoff/`, checks that every row that is not pending has a figure at each of
+its corners, and prints `signoff/pending`:
 
     make check
 
-CI runs `bash .ci/run`, which installs what it needs and calls `make check`. `make sizing` prints the
-PCSNIM sizing, and `make p1db-tank-codes` runs P1dB once at each tank code at tt, ff_cold, and
-ff_cold at 85 C and 1.62 V.
+CI runs `bash .ci/run`, which checks for the machine's tools and calls both. `make layout` draws
+the blocks into `build/layout`, `make crossings` reruns the crossing corners and rewrites
+`doc/crossings.rst`, `make sizing` prints the PCSNIM sizing, and `python3 -m lna.layout_png
+lna_core lna_cex_bank` redraws the layout pictures from `build/layout`.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential through the board's DC block and L_G; the gates sit at about 1 V DC at tt |
-| outp, outn | output | RF output to the mixer input pair, AC coupled by the mixer; DC near vdd less 0.1 V |
-| iref | input | reference current, 120 uA nominal, sunk by the replica mirror |
+| outp, outn | output | RF output to the mixer input pair, AC coupled by the mixer; DC about 0.3 V below vdd |
+| iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin sits at 1.35 to 1.46 V over the three corners and 1.32 to 1.49 V over the crossings, so the source feeding it needs 0.14 V of compliance at 1.62 V |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
 | tank0, tank1 | input | tank trim code, binary, tank0 the LSB; static CMOS levels |
 | vdd | supply | 1.62 to 1.98 V |
@@ -115,15 +162,20 @@ gain at 2.44 GHz; a tie goes to the code nearer the middle (`benches/trim_search
 
 | file | contents |
 |---|---|
-| `cells/lna_core.spice` | input pair and cascodes, nfet_01v8 W 50 um in 25 fingers, and R_cm |
-| `cells/lna_cex_bank.spice` | one side of C_ex: fixed MIM and switched units of weight 1, 2 and 4 |
-| `cells/lna_bias.spice` | replica mirror, gate feeds, cascode divider and damped supply decoupling |
-| `cells/lna_tank_bank.spice` | fixed tank MIM, switched units of weight 1 and 2, bit inverters, R_tcm |
-| `cells/lna.spice` | the blocks, Ls and tank inductors, wire-load estimates |
+| `cells/lna_core.spice` | input pair, four units of six 2 um fingers per side (48 um), cascodes, and R_cm |
+| `cells/lna_cex_bank.spice` | one side of C_ex: fixed MIM, switched units of weight 1, 2 and 4, hold resistors and gate feeds |
+| `cells/lna_bias.spice` | replica mirror, level shift for vcas, gate feeds and damped supply decoupling |
+| `cells/lna_tank_bank.spice` | fixed tank MIM, switched units of weight 1 and 2, bit inverters with hold dividers, R_tcm |
+| `cells/lna.spice` | the blocks, Ls and tank inductors, wire-load estimates of the routes between blocks |
 | `cells/ind_q.spice` | lumped inductor with a series loss set for its Q at 2.44 GHz |
-| `benches/` | board model, mixer load, trim search and the `sp`, `noise`, `stab` and `tran` decks |
-| `lna/` | sizing, measurement, bench figures, the P1dB command and the corner coverage check |
-| `doc/` | design review table and design failure notes |
+| `layout/` | Magic scripts that draw `lna_core` and `lna_cex_bank` |
+| `benches/` | board model, mixer load, trim search, the `sp`, `noise`, `stab`, `tran`, `stress` and `p1db` decks, and each drawn block's own deck |
+| `crossings/` | the configuration of the crossing corners |
+| `lna/` | sizing, measurement, bench figures, the stress pair list, the crossings run, the layout pictures and the corner coverage check |
+| `doc/` | design review table, design failure notes, crossings and layout pictures |
+
+`benches/stress_pairs.inc` is generated by `python3 -m lna.stress` from the cells' netlists and
+must be regenerated when a MOS is added or rewired; a test fails when it is out of date.
 
 The inductors are lumped models outside the drawn core; L_G is off-chip with a Q of 30, and Ls and
 the tank inductors have a Q of 10.
