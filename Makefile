@@ -46,9 +46,7 @@ signoff: $(VENV)/ready
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
-	  if [ -f signoff/$$name.limits.toml ]; then \
-	    $(PYTHON) -m lna.corners signoff/$$name.limits.toml build/signoff/$$name/spec/values.csv signoff/pending $$name; \
-	  fi; \
+	  $(PYTHON) -m lna.corners $$config build/signoff/$$name/spec/values.csv signoff/pending $$name; \
 	done
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending

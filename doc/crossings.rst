@@ -45,15 +45,15 @@ its value and gates nothing here.
 Results
 -------
 
-These results come from ``python3 -m lna.crossings``, run on 2026-12-24 at commit 0d0f27a with
-uncommitted changes. For each corner it ran ``signoff sim crossings/lna.toml sp tran stress
-noise --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER``. The netlists, as
-``signoff sim`` reports them: Schematic of lna_bias, lna_tank_bank.
+These results come from ``python3 -m lna.crossings``, run on 2026-12-24 at commit 811b770. For
+each corner it ran ``signoff sim crossings/lna.toml sp tran stress noise --corner CORNER
+--samples 0 -j 2 --out build/crossings/CORNER``. The netlists, as ``signoff sim`` reports them:
+Schematic of lna_bias, lna_tank_bank.
 
 ===============  ==============  ===========================  ========  ===============  ======================
 Corner           Row             Figure                       Value     Limit            Result
 ===============  ==============  ===========================  ========  ===============  ======================
-ss_cold_1v62     s11             sp.s11_band_db               -19.856   at most -10 dB   met
+ss_cold_1v62     s11             sp.s11_band_db               -19.855   at most -10 dB   met
 ss_cold_1v62     gain            sp.gain_db                   22.676    at least 10 dB   met
 ss_cold_1v62     nf              noise.nf_db                  1.8451    at most 4.5 dB   met
 ss_cold_1v62     power           tran.power_mw                4.822     at most 12 mW    met (binds at tt only)
@@ -61,7 +61,7 @@ ss_cold_1v62     function_tt     tran.gain_db                 22.67     at least
 ss_cold_1v62     function        tran.gain_db                 22.67     at least 10 dB   met
 ss_cold_1v62     nf_stretch      noise.nf_db                  1.8451    at most 3 dB     met (stretch)
 ss_cold_1v62     gain_stretch    sp.gain_db                   22.676    at least 15 dB   met (stretch)
-ss_cold_1v62     overstress      stress.overstress_v          0.018062  at most 0.05 V   met
+ss_cold_1v62     overstress      stress.overstress_v          0.018063  at most 0.05 V   met
 ss_cold_1v62     headroom        tran.headroom_v              0.27127   at least 0.15 V  met
 ss_cold_1v62     cascode_margin  stress.cascode_margin_v      0.50856   at least 0.1 V   met
 ss_cold_1v62     core_current    tran.core_current_error_pct  0.37949   at most 3 %      met
@@ -85,7 +85,7 @@ ff_hot_1v98      function_tt     tran.gain_db                 21.534    at least
 ff_hot_1v98      function        tran.gain_db                 21.534    at least 10 dB   met
 ff_hot_1v98      nf_stretch      noise.nf_db                  2.7686    at most 3 dB     met (stretch)
 ff_hot_1v98      gain_stretch    sp.gain_db                   21.541    at least 15 dB   met (stretch)
-ff_hot_1v98      overstress      stress.overstress_v          0.016996  at most 0.05 V   met
+ff_hot_1v98      overstress      stress.overstress_v          0.016997  at most 0.05 V   met
 ff_hot_1v98      headroom        tran.headroom_v              0.24455   at least 0.15 V  met
 ff_hot_1v98      cascode_margin  stress.cascode_margin_v      0.8826    at least 0.1 V   met
 ff_hot_1v98      core_current    tran.core_current_error_pct  1.3439    at most 3 %      met
@@ -97,19 +97,19 @@ fs_27c_1v8       function_tt     tran.gain_db                 22.191    at least
 fs_27c_1v8       function        tran.gain_db                 22.191    at least 10 dB   met
 fs_27c_1v8       nf_stretch      noise.nf_db                  2.3489    at most 3 dB     met (stretch)
 fs_27c_1v8       gain_stretch    sp.gain_db                   22.201    at least 15 dB   met (stretch)
-fs_27c_1v8       overstress      stress.overstress_v          0.017466  at most 0.05 V   met
+fs_27c_1v8       overstress      stress.overstress_v          0.017467  at most 0.05 V   met
 fs_27c_1v8       headroom        tran.headroom_v              0.25673   at least 0.15 V  met
 fs_27c_1v8       cascode_margin  stress.cascode_margin_v      0.69156   at least 0.1 V   met
 fs_27c_1v8       core_current    tran.core_current_error_pct  0.68446   at most 3 %      met
 sf_27c_1v8       s11             sp.s11_band_db               -19.66    at most -10 dB   met
 sf_27c_1v8       gain            sp.gain_db                   22.401    at least 10 dB   met
-sf_27c_1v8       nf              noise.nf_db                  2.297     at most 4.5 dB   met
+sf_27c_1v8       nf              noise.nf_db                  2.2971    at most 4.5 dB   met
 sf_27c_1v8       power           tran.power_mw                5.6862    at most 12 mW    met (binds at tt only)
 sf_27c_1v8       function_tt     tran.gain_db                 22.39     at least 10 dB   met (binds at tt only)
 sf_27c_1v8       function        tran.gain_db                 22.39     at least 10 dB   met
-sf_27c_1v8       nf_stretch      noise.nf_db                  2.297     at most 3 dB     met (stretch)
+sf_27c_1v8       nf_stretch      noise.nf_db                  2.2971    at most 3 dB     met (stretch)
 sf_27c_1v8       gain_stretch    sp.gain_db                   22.401    at least 15 dB   met (stretch)
-sf_27c_1v8       overstress      stress.overstress_v          0.017468  at most 0.05 V   met
+sf_27c_1v8       overstress      stress.overstress_v          0.017469  at most 0.05 V   met
 sf_27c_1v8       headroom        tran.headroom_v              0.25845   at least 0.15 V  met
 sf_27c_1v8       cascode_margin  stress.cascode_margin_v      0.68532   at least 0.1 V   met
 sf_27c_1v8       core_current    tran.core_current_error_pct  0.91454   at most 3 %      met
@@ -121,7 +121,7 @@ fs_hot_1v62      function_tt     tran.gain_db                 21.726    at least
 fs_hot_1v62      function        tran.gain_db                 21.726    at least 10 dB   met
 fs_hot_1v62      nf_stretch      noise.nf_db                  2.913     at most 3 dB     met (stretch)
 fs_hot_1v62      gain_stretch    sp.gain_db                   21.74     at least 15 dB   met (stretch)
-fs_hot_1v62      overstress      stress.overstress_v          0.016558  at most 0.05 V   met
+fs_hot_1v62      overstress      stress.overstress_v          0.016559  at most 0.05 V   met
 fs_hot_1v62      headroom        tran.headroom_v              0.21836   at least 0.15 V  met
 fs_hot_1v62      cascode_margin  stress.cascode_margin_v      0.52767   at least 0.1 V   met
 fs_hot_1v62      core_current    tran.core_current_error_pct  0.41348   at most 3 %      met
@@ -133,7 +133,7 @@ sf_hot_1v62      function_tt     tran.gain_db                 21.961    at least
 sf_hot_1v62      function        tran.gain_db                 21.961    at least 10 dB   met
 sf_hot_1v62      nf_stretch      noise.nf_db                  2.8384    at most 3 dB     met (stretch)
 sf_hot_1v62      gain_stretch    sp.gain_db                   21.977    at least 15 dB   met (stretch)
-sf_hot_1v62      overstress      stress.overstress_v          0.016592  at most 0.05 V   met
+sf_hot_1v62      overstress      stress.overstress_v          0.016593  at most 0.05 V   met
 sf_hot_1v62      headroom        tran.headroom_v              0.22041   at least 0.15 V  met
 sf_hot_1v62      cascode_margin  stress.cascode_margin_v      0.52154   at least 0.1 V   met
 sf_hot_1v62      core_current    tran.core_current_error_pct  0.64277   at most 3 %      met
@@ -188,8 +188,8 @@ sp.s11_worst_ghz                 2.4           2.48         2.48         2.4    
 sp.tank_code                     1             3            3            2           2           2            2            3              1
 stress.cex_code                  2             5            5            3           3           3            3            5              3
 stress.cex_code_at_end           0             0            0            0           0           0            0            0              0
-stress.overstress_tank0_v        0.017908      0.01697      0.016996     0.01735     0.017343    0.016486     0.016508     0.016064       0.017788
-stress.overstress_trimmed_v      0.018062      0.016934     0.016989     0.017466    0.017468    0.016558     0.016592     0.016003       0.018048
+stress.overstress_tank0_v        0.017909      0.01697      0.016997     0.017351    0.017343    0.016487     0.016508     0.016064       0.017789
+stress.overstress_trimmed_v      0.018063      0.016935     0.01699      0.017467    0.017469    0.016559     0.016593     0.016003       0.018048
 stress.tank_code                 1             3            3            2           2           2            2            3              1
 tran.cex_code                    2             5            5            3           3           3            3            5              3
 tran.cex_code_at_end             0             0            0            0           0           0            0            0              0

@@ -122,8 +122,8 @@ The first landed circuit was reviewed from its netlists and waveforms and rerun 
 corners (R3-1 to R3-6). The plan for the layout stage was then reviewed by hand arithmetic
 (R4-1 to R4-5). The "before" figures below come from the landed circuit (commit 53eae6f) with the
 present ``stress`` and ``tran`` decks copied in, on the schematic. The "after" figures come from
-``signoff sim signoff/lna.toml BENCH --corner CORNER`` at commit b7f6464, with both drawn blocks
-extracted, unless a row says otherwise. All were made on 2026-12-24.
+``signoff run signoff/lna.toml`` in CI at commit 811b770, with both drawn blocks extracted, unless
+a row says otherwise. All were made on 2026-12-24.
 
 .. list-table::
    :header-rows: 1

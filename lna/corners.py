@@ -6,6 +6,22 @@ import tomllib
 from pathlib import Path
 
 
+def load_configuration(path, root=None):
+    """A configuration with the corners and rows of every file that it includes."""
+    path = Path(path)
+    root = Path(root) if root is not None else Path.cwd()
+    text = tomllib.loads(path.read_text())
+    merged = {"corner": [], "spec": []}
+    includes = text.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        included = load_configuration(root / name, root)
+        merged["corner"] += included["corner"]
+        merged["spec"] += included["spec"]
+    merged["corner"] += text.get("corner", [])
+    merged["spec"] += text.get("spec", [])
+    return merged
+
+
 def expected_places(limits):
     """Each row's places: its corners, or 'CORNER sample N' for a mismatch row."""
     corners = [corner["name"] for corner in limits.get("corner", [])]
@@ -57,11 +73,11 @@ def missing_places(places, values_path, pending):
 
 def main(arguments):
     if len(arguments) != 4:
-        print("usage: python3 -m lna.corners LIMITS VALUES PENDING CONFIGURATION", file=sys.stderr)
+        print("usage: python3 -m lna.corners CONFIG VALUES PENDING NAME", file=sys.stderr)
         return 2
-    limits_path, values_path, pending_path, configuration = arguments
+    config_path, values_path, pending_path, configuration = arguments
     try:
-        limits = tomllib.loads(Path(limits_path).read_text())
+        limits = load_configuration(config_path)
         places = expected_places(limits)
         pending = pending_rows(pending_path, configuration)
         missing = missing_places(places, values_path, pending)

@@ -74,3 +74,26 @@ def test_missing_values_file_fails(tmp_path):
 def test_limits_without_corners_fail(tmp_path):
     with pytest.raises(ValueError, match="corner"):
         corners.expected_places({"spec": []})
+
+
+def test_own_rows_of_the_including_file_are_checked(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "lna.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "headroom"\n'
+                                       'figure = "tran.headroom_v"\n')
+    (tmp_path / "values.csv").write_text(COMPLETE + "headroom,tt,0.25,V,schematic\n")
+    (tmp_path / "pending").write_text("")
+    arguments = [str(tmp_path / "lna.toml"), str(tmp_path / "values.csv"),
+                 str(tmp_path / "pending"), "lna"]
+    places = corners.expected_places(corners.load_configuration(tmp_path / "lna.toml", tmp_path))
+    print(places)
+    assert places["headroom"] == ["tt", "ss_hot"]
+    assert places["gain"] == ["tt", "ss_hot"]
+
+    # headroom lacks ss_hot
+    import os
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        assert corners.main(arguments) == 1
+    finally:
+        os.chdir(cwd)

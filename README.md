@@ -26,7 +26,7 @@ The core (`lna_core`) and both C_ex banks (`lna_cex_bank`) are drawn in Magic an
 their extracted netlists (capacitance only). The bias block, the tank bank and the inductors are
 still schematic: transistors, lumped inductors, and wire-load estimates for the routes between
 blocks. Every figure below comes from `signoff run signoff/lna.toml`, run by CI (`bash .ci/run`
-on a clean clone) on 2026-12-24 at commit b7f6464, with both extracted netlists in every bench.
+on a clean clone) on 2026-12-24 at commit 811b770, with both extracted netlists in every bench.
 signoff reports these rows as met on the schematic, because the bias block and the tank bank
 are not drawn. Its spec check reads OPEN, because the trim rows wait for the model.
 
@@ -55,7 +55,7 @@ specification does not bound.
 The specification asks for P1dB from a schematic transient. The row above runs on the extracted
 blocks, which is the stricter case. The same deck on the schematic
 (`signoff sim signoff/lna.toml p1db --corner CORNER --schematic`, run on 2026-12-24 at commit
-b7f6464) gives -12.8 dBm at tt, -13.1 dBm at ss_hot and -13.1 dBm at ff_cold. Without the drawn
+811b770) gives -12.8 dBm at tt, -13.1 dBm at ss_hot and -13.1 dBm at ff_cold. Without the drawn
 blocks' wiring the schematic trims to C_ex codes 5, 4 and 7 there, because the bank is centred
 on the extracted blocks.
 
