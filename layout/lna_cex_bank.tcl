@@ -62,12 +62,7 @@ proc place {device name params x y} {
     set spare [expr {1000 + 50 * $placed}]
     box values [um $spare] 1000um [um $spare] 1000um
     magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    set bbox [sky130::getbox]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
-    select clear
+    lassign [centre $name $x $y] width height
     return [list [to_grid $width] [to_grid $height]]
 }
 

@@ -46,16 +46,6 @@ proc twin {layer x0 y0 x1 y1} {
     rect $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x0}] [expr {-$y0}]
 }
 
-# Centre a placed instance on a point
-proc centre {name x y} {
-    select cell $name
-    set bbox [sky130::getbox]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
-    select clear
-}
-
 # Place a generated device centred on a point
 proc place {device name params x y} {
     box values 0 0 0 0

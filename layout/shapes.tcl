@@ -28,3 +28,14 @@ proc pin {name index layer x0 y0 x1 y1} {
     label $name c $layer
     port make $index
 }
+
+# Centre a placed instance on a point and return its drawn width and height
+proc centre {name x y} {
+    select cell $name
+    set bbox [sky130::getbox]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
+    select clear
+    return [list $width $height]
+}
