@@ -76,8 +76,12 @@ pin's voltage, a res_high_po level shift above the replica's gate, so it moves w
 process and temperature. At first the shift was 2.8 kohm (W 0.35, L 1.85 um), which gave 0.178 V
 at ss_hot, but the crossings run read 0.110 V with slow devices and low resistors at 85 C and
 1.62 V, because the drop follows the resistor corner and Vdsat follows the devices. The shift is
-now 3.35 kohm (L 2.4 um), which read 0.15 V there in a one-off run. The cost is compliance at
-the ``iref`` pin, which now sits about 0.42 V above the replica's gate.
+now 3.35 kohm (L 2.4 um), which read 0.15 V there in a one-off run. A pfet_01v8 in triode
+(W 1, L 1 um, gate on vss) was tried in place of the resistor first, so that the shift would
+follow the devices; at tt it pushed the pin to 3.25 V, because its channel was far too weak, and
+widening it would make the shift hang on its own threshold, so it was dropped. The cost of the
+longer resistor is compliance at the ``iref`` pin, which now sits about 0.42 V above the
+replica's gate.
 
 Core current away from its copy
 -------------------------------
@@ -106,12 +110,21 @@ C_ex codes after the first extraction
 -------------------------------------
 
 With both blocks extracted and the bank unchanged (fixed MIM 6.6 um, units 3.07 um, switches
-9 um), ``sp`` chose C_ex codes 1, 0 and 3 at tt, ss_hot and ff_cold. The drawn bank read 161.5 fF
-at code 0 against 129.2 fF on its schematic (``cex_block`` at tt), from its wiring, the dummies
-beside g and the MIM bottom plates, and the step fell from 15.3 to 13.6 fF. The step was widened
-to about 19 fF (units 3.72 um, switches 17.5 um, hold resistors 110 um to keep the off-state Q
-near 25), and the fixed MIM shrank to 2.8 um. The first try with 13.2 um switches read a bank Q
-of 26 at ss_hot with every switch on, under the 30 of the budget. The codes are now 3, 2 and 5.
+9 um), ``sp`` chose C_ex codes 1, 0 and 3 at tt, ss_hot and ff_cold, against codes 3 or 4 at tt
+and 1 to 6 everywhere. The drawn bank read 161.5 fF at code 0 against 129.2 fF on its schematic
+(``cex_block`` at tt), from its wiring, the dummies beside g and the MIM bottom plates, and the
+step fell from 15.3 to 13.6 fF. Each attempt below was run with ``sp`` at the three corners and
+``cex_block`` on the extracted bank, all on 2026-12-24 before commit b7f6464.
+
+1. Units 3.72 um and switches 13.2 um (a step of about 20 fF), fixed MIM 4 um: codes 3, 2 and 4,
+   but the bank's Q with every switch on fell to 26 at ss_hot, under the 30 of the budget.
+2. Switches 16 um and hold resistors 110 um: Q 31.7 at ss_hot, but the larger off capacitance
+   moved the codes to 2, 1 and 4.
+3. Fixed MIM 2.8 um: codes 3, 2 and 5, with Q 29.6 at ss_hot.
+4. Switches 17.5 um: codes 3, 2 and 5, step 19 fF, Q 32.4 at ss_hot. This is the bank as drawn.
+
+The fourth bank then showed the instability of the next note, which its gate feeds mended
+without moving the codes.
 
 Negative input resistance near 9 GHz with the wider C_ex switches
 -----------------------------------------------------------------
@@ -138,8 +151,8 @@ replica written as two 2 um devices in a one-off run, the error fell to 1.47% at
 Common-mode feedback ratio over its budget at 10 GHz
 ----------------------------------------------------
 
-With both blocks extracted, ``stab`` reads the common-mode feedback ratio at 0.67 (tt), 0.67
-(ss_hot) and 0.68 (ff_cold), each at the 10 GHz end of the sweep, against a design budget of 0.5.
+With both blocks extracted, ``stab`` in the CI run at commit 811b770 reads the common-mode
+feedback ratio at 0.67 (tt), 0.67 (ss_hot) and 0.68 (ff_cold), each at the 10 GHz end of the sweep, against a design budget of 0.5.
 The schematic with the old bank read 0.33 to 0.41, and a one-off schematic run with the wider
 bank and its gate feeds read 0.52 at ff_cold, so both the wider bank and the extracted wiring
 raise it. The rows hold: mu_cm is 1.217, 1.180 and 1.184. The cause within the bank has not been

@@ -27,8 +27,10 @@ their extracted netlists (capacitance only). The bias block, the tank bank and t
 still schematic: transistors, lumped inductors, and wire-load estimates for the routes between
 blocks. Every figure below comes from `signoff run signoff/lna.toml`, run by CI (`bash .ci/run`
 on a clean clone) on 2026-12-24 at commit 811b770, with both extracted netlists in every bench.
-signoff reports these rows as met on the schematic, because the bias block and the tank bank
-are not drawn. Its spec check reads OPEN, because the trim rows wait for the model.
+signoff reports these rows as met on the schematic, and the netlist column of
+`build/signoff/lna/spec/values.csv` reads schematic, because the bias block and the tank bank are
+not drawn; the run's own note names those two as the blocks simulated from their SPICE netlists.
+Its spec check reads OPEN, because the trim rows wait for the model.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
@@ -85,8 +87,8 @@ The noise figure carries two estimates, because the kit's device cards model nei
 - induced gate noise, added at each input device as a 1 ohm resistor whose noise drives a
   transconductance of 3.49 mS across gate and source (delta = 2, uncorrelated with the drain
   noise, held at every corner). `python3 -m lna.sizing` gives 3.38 mS at tt, so the estimate is
-  on the safe side, about 0.1 dB pessimistic at the other corners. It is 0.6 to 0.8% of the
-  output noise.
+  on the safe side, about 0.1 dB pessimistic at the other corners. In the same run it is 0.6 to
+  0.8% of the output noise (`nf_gate_induced_share_pct`).
 - gate resistance, 5 ohm in series with each gate. `python3 -m lna.sizing` estimates 3.8 ohm for
   24 fingers of 2 um with two poly contacts at each end, which the layout draws.
 
@@ -100,13 +102,15 @@ to a 290 K source by scaling the source's own share of the output noise by 290/T
 | `lna_core` | 33.3 x 18.5 um | 615 um2 | `doc/layout_lna_core.png` |
 | `lna_cex_bank`, one per side | 41.7 x 67.6 um | 2835 um2 | `doc/layout_lna_cex_bank.png` |
 
-The areas are those that `signoff run` reports for each block's configuration. The input pair is
+The sizes are those that `make layout` prints, and the areas those that `signoff run` reports for
+each block's configuration, both in the same CI run at commit 811b770. The input pair is
 four units per side in a common-centroid array (ABBA over BAAB) with shorted dummies at both
 ends, gate contacts at both ends of every 2 um finger, and the cascodes above and below. The bank
 holds its seven unit MIMs common-centroid inside a ring of shorted dummy units, with the switches,
-their hold resistors and the three gate feeds under the array. Extraction adds 117 fF of wiring
-capacitance to the core (17.5 fF on each gate, 21.0 fF on each source, 32.3 fF on each cascode
-source) and 163 fF to each bank (21.6 fF on g, 65.7 fF on s). Each block's own configuration
+their hold resistors and the three gate feeds under the array. `signoff extract` on each block's
+configuration (2026-12-24, commit 8a1b2d6) gives 117 fF of wiring capacitance in the core
+(17.5 fF on each gate, 21.0 fF on each source, 32.3 fF on each cascode source) and 163 fF in
+each bank (21.6 fF on g, 65.7 fF on s). Each block's own configuration
 (`signoff/lna_core.toml`, `signoff/lna_cex_bank.toml`) runs DRC, LVS and extraction and holds a
 row on the block alone: the input devices' gm and gate capacitance, and the bank's capacitance
 and Q at codes 0 and 7.
@@ -147,8 +151,8 @@ lna_core lna_cex_bank` redraws the layout pictures from `build/layout`.
 | port | direction | description |
 |---|---|---|
 | inp, inn | input | RF input, 100 ohm differential through the board's DC block and L_G; the gates sit at about 1 V DC at tt |
-| outp, outn | output | RF output to the mixer input pair, AC coupled by the mixer; DC about 0.3 V below vdd |
-| iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin sits at 1.35 to 1.46 V over the three corners and 1.32 to 1.49 V over the crossings, so the source feeding it needs 0.14 V of compliance at 1.62 V |
+| outp, outn | output | RF output to the mixer input pair, AC coupled by the mixer; DC about 0.3 V below vdd, set by R_tcm (100 ohm at 3 mA) |
+| iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin sits at 1.35 to 1.46 V over the three corners (`tran.iref_v` in the CI run above) and 1.32 to 1.49 V over the crossings (`doc/crossings.rst`), so the source feeding it needs to work with 0.14 V across it at 1.62 V |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
 | tank0, tank1 | input | tank trim code, binary, tank0 the LSB; static CMOS levels |
 | vdd | supply | 1.62 to 1.98 V |
