@@ -13,8 +13,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: check test signoff sim layout sizing crossings clean
 
-# Python tests, the drawn blocks, then every sign-off configuration
-check: test layout signoff
+# Python tests, then every sign-off configuration on the drawn blocks
+check: test signoff
 
 # Make the Python environment from requirements.txt when it is missing or older
 $(VENV)/ready: requirements.txt
@@ -41,7 +41,7 @@ layout:
 	done
 
 # Run each configuration whole, check its corner coverage and print what is still open
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \

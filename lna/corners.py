@@ -6,19 +6,26 @@ import tomllib
 from pathlib import Path
 
 
-def load_configuration(path, root=None):
-    """A configuration with the corners and rows of every file that it includes."""
+def read_configuration(path, parents=()):
+    """A configuration with its included files, whose tables of the same name add up."""
     path = Path(path)
-    root = Path(root) if root is not None else Path.cwd()
+    if path.resolve() in parents:
+        raise ValueError(f"{path} includes itself")
     text = tomllib.loads(path.read_text())
-    merged = {"corner": [], "spec": []}
-    includes = text.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        included = load_configuration(root / name, root)
-        merged["corner"] += included["corner"]
-        merged["spec"] += included["spec"]
-    merged["corner"] += text.get("corner", [])
-    merged["spec"] += text.get("spec", [])
+    included = text.pop("include", [])
+    merged = {}
+    for other in [included] if isinstance(included, str) else included:
+        part = read_configuration(other, (*parents, path.resolve()))
+        for key, value in part.items():
+            if isinstance(value, list):
+                merged[key] = merged.get(key, []) + value
+            else:
+                merged.setdefault(key, value)
+    for key, value in text.items():
+        if isinstance(value, list):
+            merged[key] = merged.get(key, []) + value
+        else:
+            merged.setdefault(key, value)
     return merged
 
 
@@ -77,7 +84,7 @@ def main(arguments):
         return 2
     config_path, values_path, pending_path, configuration = arguments
     try:
-        limits = load_configuration(config_path)
+        limits = read_configuration(config_path)
         places = expected_places(limits)
         pending = pending_rows(pending_path, configuration)
         missing = missing_places(places, values_path, pending)

@@ -12,6 +12,8 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from lna.corners import read_configuration
+
 CONFIGURATION = "crossings/lna.toml"
 REFERENCE = "signoff/lna.toml"
 BENCHES = ("sp", "tran", "stress", "noise")
@@ -56,29 +58,6 @@ class Entry:
     note: str = ""
     finding: bool = False
     broken: bool = False
-
-
-def read_configuration(path, parents=()):
-    """A configuration with its included files, whose tables of the same name add up."""
-    path = Path(path)
-    if path.resolve() in parents:
-        raise ValueError(f"{path} includes itself")
-    text = tomllib.loads(path.read_text())
-    included = text.pop("include", [])
-    merged = {}
-    for other in [included] if isinstance(included, str) else included:
-        part = read_configuration(other, (*parents, path.resolve()))
-        for key, value in part.items():
-            if isinstance(value, list):
-                merged[key] = merged.get(key, []) + value
-            else:
-                merged.setdefault(key, value)
-    for key, value in text.items():
-        if isinstance(value, list):
-            merged[key] = merged.get(key, []) + value
-        else:
-            merged.setdefault(key, value)
-    return merged
 
 
 def own_corners(path):

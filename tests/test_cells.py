@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from lna import stress
+
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "lna_core": "inp inn srcp srcn scm outp outn vcas vss",
@@ -17,17 +19,7 @@ LEAVES = ["lna_core", "lna_cex_bank", "lna_bias", "lna_tank_bank"]
 
 
 def elements(path):
-    """Element lines of a netlist, with continuation lines joined."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    return stress.element_lines(path.read_text())
 
 
 def subcircuit_ports(path, name):

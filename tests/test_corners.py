@@ -1,5 +1,7 @@
 """Corner coverage check on small hand-written cases."""
 
+import os
+
 import pytest
 
 from lna import corners
@@ -84,16 +86,15 @@ def test_own_rows_of_the_including_file_are_checked(tmp_path):
     (tmp_path / "pending").write_text("")
     arguments = [str(tmp_path / "lna.toml"), str(tmp_path / "values.csv"),
                  str(tmp_path / "pending"), "lna"]
-    places = corners.expected_places(corners.load_configuration(tmp_path / "lna.toml", tmp_path))
-    print(places)
-    assert places["headroom"] == ["tt", "ss_hot"]
-    assert places["gain"] == ["tt", "ss_hot"]
-
-    # headroom lacks ss_hot
-    import os
     cwd = os.getcwd()
     os.chdir(tmp_path)
     try:
+        places = corners.expected_places(corners.read_configuration("lna.toml"))
+        print(places)
+        assert places["headroom"] == ["tt", "ss_hot"]
+        assert places["gain"] == ["tt", "ss_hot"]
+
+        # headroom lacks ss_hot
         assert corners.main(arguments) == 1
     finally:
         os.chdir(cwd)

@@ -3,6 +3,7 @@
 import pytest
 
 from lna import crossings
+from lna.corners import read_configuration
 
 BENCHES = ("sp", "tran", "stress", "noise")
 
@@ -166,7 +167,7 @@ def test_included_rows_add_up(tmp_path, monkeypatch):
                                         'max = 4.5\nsamples = 8\n')
     (tmp_path / "crossings.toml").write_text('include = "main.toml"\n[[corner]]\nname = "ss_cold"\n'
                                              'process = "ss"\nvdd = 1.62\ntemp = -40\n')
-    configuration = crossings.read_configuration("crossings.toml")
+    configuration = read_configuration("crossings.toml")
     assert [row["name"] for row in crossings.rows_for(configuration, BENCHES)] == ["gain", "headroom"]
     assert [corner["name"] for corner in crossings.own_corners("crossings.toml")] == ["ss_cold"]
     with pytest.raises(ValueError, match="no corner"):
@@ -177,4 +178,4 @@ def test_configuration_that_includes_itself_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "loop.toml").write_text('include = "loop.toml"\n')
     with pytest.raises(ValueError, match="includes itself"):
-        crossings.read_configuration("loop.toml")
+        read_configuration("loop.toml")
