@@ -4,14 +4,14 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise stab tran stress p1db
+BENCHES := sp noise stab tran stress p1db trim
 LAYOUTS := lna_core lna_cex_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Put the environment's python3 first, because the bench scripts call python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff sim layout sizing crossings clean
+.PHONY: check test signoff sim layout sizing crossings datasheet clean
 
 # Python tests, then every sign-off configuration on the drawn blocks
 check: test signoff
@@ -61,6 +61,11 @@ sizing: $(VENV)/ready
 # Sign-off benches at the crossings of the specification's ranges, written to doc/crossings.rst
 crossings: $(VENV)/ready layout
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) -m lna.crossings
+
+# Datasheet plots from the last sign-off run of the amplifier and its model
+datasheet: $(VENV)/ready layout
+	$(PYTHON) -m lna.datasheet build/signoff/lna doc
+	$(PYTHON) -m lna.layout_png $(LAYOUTS)
 
 clean:
 	rm -rf build

@@ -32,8 +32,13 @@ made on 2026-12-24, unless a row says otherwise.
      - A model Zin without Cgd puts its S11 minimum 2.7 to 4.2% above the transistors' and its code
        2 to 3 LSB off.
      - high
-     - The model is to take the core's gate and source admittances from a block simulation.
-     - Not built yet. The model and the ``trim`` bench are on the pending list.
+     - ``lna/model.py`` takes the core's gate, source and output admittance matrix from a block
+       simulation of the extracted core, so Cgd, its Miller gain and the source branch's gm are in
+       it, and composes it with the board, the banks and Ls by nodal analysis.
+     - ``trim`` in ``signoff run signoff/lna.toml`` at commit RUNCOMMIT: S11 minimum within 0.48%,
+       0.48% and 0.45% of the transistors' (worst of the eight C_ex codes) at tt, ss_hot and
+       ff_cold, codes 0 LSB off. ``tests/test_model.py`` holds the model to an ngspice run of a
+       linear network with Cgd.
    * - DR3
      - Extraction only adds capacitance, so a bank centred on the bare schematic lands on code 0 at
        ss_hot after extraction.
@@ -88,8 +93,10 @@ made on 2026-12-24, unless a row says otherwise.
      - Swapping bank units 1 and 4 only reorders the codes, so a model fed each code's measured
        capacitance predicts the same reordered code.
      - medium
-     - The model is to hold the bank to its design weights.
-     - Not built yet; the model and the fault are on the pending list.
+     - The model holds the bank to its design weights, Y(code) = Y(0) + code (Y(7) - Y(0))/7.
+     - ``fault_cex_units_swapped`` (units swapped in the schematic and the layout script, rebuilt
+       by ``make layout``), caught by ``cex_code`` at tt in the same run: the transistors trim to
+       code 6 and the model stays on 3. ``tests/test_model.py`` checks a swapped linear bank.
    * - DR10
      - The gain budget 2 gm Q_in Rp overstated the gate gain and put 0.5 to 0.64 V per side on the
        output at -22 dBm.
@@ -178,7 +185,8 @@ a row says otherwise. All were made on 2026-12-24.
        about 0.1 dB pessimistic.
      - low
      - Kept on the safe side (3.49 mS, above the 3.38 mS that ``lna.sizing`` now gives at tt).
-     - The review's second NF method, run outside CI. The datasheet is to state it.
+     - The review's second NF method, run outside CI. ``doc/datasheet.rst`` states the estimate
+       and its pessimism.
    * - R3-6
      - The tank switches and the replica carried drain and source perimeters of a single stripe,
        which underestimated the tank bank's junction capacitance by several fF per node.

@@ -152,11 +152,38 @@ Common-mode feedback ratio over its budget at 10 GHz
 ----------------------------------------------------
 
 With both blocks extracted, ``stab`` in the CI run at commit 811b770 reads the common-mode
-feedback ratio at 0.67 (tt), 0.67 (ss_hot) and 0.68 (ff_cold), each at the 10 GHz end of the sweep, against a design budget of 0.5.
-The schematic with the old bank read 0.33 to 0.41, and a one-off schematic run with the wider
-bank and its gate feeds read 0.52 at ff_cold, so both the wider bank and the extracted wiring
-raise it. The rows hold: mu_cm is 1.217, 1.180 and 1.184. The cause within the bank has not been
-isolated, and the budget stays missed.
+feedback ratio at 0.67 (tt), 0.67 (ss_hot) and 0.68 (ff_cold), each at the 10 GHz end of the
+sweep, against a design budget of 0.5. The schematic with the old bank read 0.33 to 0.41, and a
+one-off schematic run with the wider bank and its gate feeds read 0.52 at ff_cold, so both the
+wider bank and the extracted wiring raise it. The rows hold: mu_cm is 1.217, 1.180 and 1.184.
+
+At 10 GHz the common-mode input is nearly lossless behind L_G (abs(S11) of 0.992 at tt), so the
+ratio's denominator is small and a common-mode S12 of 0.08 is enough to reach 0.67. One-off
+``stab`` runs at tt, each with one element added to a copy of the deck
+(``signoff sim CONFIG stab --corner tt`` on 2026-12-24, extracted blocks, circuit of commit
+ab5412a), find where the feedback runs:
+
+====================================================  ==============  =========
+Element added                                         feedback ratio  mu_cm
+====================================================  ==============  =========
+none                                                  0.673           1.217
+vss held at the bench's ground by 1 F                 0.055           1.447
+vdd held at the bench's ground by 1 F                 0.211           1.426
+vdd to vss on chip, 1 F                               0.688           1.200
+vcas held at AC ground by 1 F                         0.866           1.059
+====================================================  ==============  =========
+
+The feedback therefore returns through the vss bond wire, which the core's common-mode current
+shares with the input's return, and not through vcas or the on-chip decoupling. Three attempts to
+close the core's common-mode current loop on chip made it worse:
+
+1. 1 pF from scm to vdd: ratio 0.75 at 1.58 GHz, mu_cm 1.064.
+2. 5 pF from scm to vdd: mu_cm below 1 (unstable near 0.63 GHz).
+3. 2 pF from scm to the tank's common node: mu_cm 0.227 near 0.69 GHz.
+
+Each capacitor resonates with Ls and the tank inductors in common mode below the band. The bond
+wires are the receiver's package model, so they were not changed. The budget stays missed and
+stays on the pending list, with its best figure of 0.67 to 0.68.
 
 Bias-resistor fault inside the noise row
 ----------------------------------------

@@ -1,0 +1,251 @@
+poplna datasheet
+================
+
+poplna is a 2.44 GHz differential low-noise amplifier for SKY130, made for the receiver of an
+industrial wireless sensor chip. Each side is a cascoded common-source stage with inductive
+degeneration, sized by power-constrained simultaneous noise and input matching (PCSNIM). A
+capacitance C_ex across gate and source sets the input Q apart from the device width, and a 3-bit
+bank inside C_ex pulls the input match back onto 2.40 to 2.48 GHz at every corner. A 2-bit bank
+recentres the output tank. A replica mirror fed by your reference current sets the bias. The
+trim codes are static pins, and the IP contains no logic.
+
+Every transistor figure in this datasheet comes from ``signoff run signoff/lna.toml`` at commit
+RUNCOMMIT (2026-12-24), with the core and both C_ex banks simulated from their extracted layouts
+(capacitance only). The bias block, the tank bank and the inductors are schematic. Figures marked
+"model" come from ``lna.model``, fitted in the same run to block simulations of the extracted
+blocks at each corner.
+
+Operating conditions
+--------------------
+
+=========================  =====================================================
+Supply                     1.62 to 1.98 V
+Temperature                -40 to 85 C
+Reference current          125 uA into ``iref``, within 5%
+Source                     100 ohm differential, through a 10 pF DC block and an
+                           off-chip 13.3 nH L_G (Q of 30) per side
+Load                       the mixer's input pair, AC coupled
+=========================  =====================================================
+
+The amplifier draws 1.5 mA per side, 12 times the reference current. The gates are biased
+through the IP, so the DC block must stay on the board.
+
+Performance
+-----------
+
+All rows hold after trim. The sign-off corners are tt (1.8 V, 27 C), ss_hot (slow devices, high
+resistors and MIM, 1.62 V, 85 C, reference 5% low) and ff_cold (fast, low, 1.98 V, -40 C,
+reference 5% high).
+
+======================================  ============  =========  =========  =========
+Figure                                  Limit         tt         ss_hot     ff_cold
+======================================  ============  =========  =========  =========
+S11, worst in 2.40 to 2.48 GHz          -10 dB        -20.8 dB   -19.2 dB   -18.8 dB
+Voltage gain at 2.44 GHz                10 dB min     22.3 dB    21.8 dB    22.3 dB
+Noise figure at 2.44 GHz (290 K)        4.5 dB max    2.32 dB    2.98 dB    1.69 dB
+mu, differential, 0.1 to 10 GHz         above 1       1.0076     1.0068     1.0071
+mu, common mode, 0.1 to 10 GHz          above 1       1.217      1.180      1.184
+Input 1 dB compression                  -22 dBm min   -13.4 dBm  -13.9 dBm  -13.4 dBm
+Supply power, reference included        12 mW at tt   5.68 mW    4.82 mW    6.52 mW
+Trimmed codes (C_ex, tank)                            3, 2       2, 1       5, 3
+======================================  ============  =========  =========  =========
+
+With eight fixed-seed mismatch samples at tt and one code for both sides, S11 is -20.5 dB or
+better and NF 2.33 dB or better. The compression row is a transient on the extracted blocks,
+which is stricter than the specification's schematic transient. The schematic reads -12.8,
+-13.1 and -13.1 dBm (``signoff sim signoff/lna.toml p1db --corner CORNER --schematic`` at commit
+811b770, whose circuit is the same). ``make crossings`` reruns the short benches at nine more
+combinations of the ranges, and every row holds there (``doc/crossings.rst``).
+
+Ports
+-----
+
+================  ==========  ==============================================================
+Port              Direction   Description
+================  ==========  ==============================================================
+inp, inn          input       RF input. The gates sit at about 1.0 V, so couple in through
+                              the DC block.
+outp, outn        output      RF output into the mixer's AC-coupled input pair. The DC level
+                              is about 0.3 V below vdd, set by R_tcm (100 ohm at 3 mA).
+iref              input       Reference current, 125 uA, sunk by the replica. The pin sits
+                              at 1.35 to 1.46 V over the sign-off corners and 1.32 to 1.49 V
+                              over the crossings, so your reference source must work with
+                              0.14 V across it at 1.62 V.
+cex0, cex1, cex2  input       C_ex code, binary, cex0 the LSB, static CMOS levels.
+tank0, tank1      input       Tank code, binary, tank0 the LSB, static CMOS levels.
+vdd               supply      1.62 to 1.98 V.
+vss               ground
+================  ==========  ==============================================================
+
+The code pins drive gates through 20 kohm inside the C_ex banks and inverters inside the tank
+bank, so they draw no DC current. The benches drive them through 1 kohm.
+
+Trimming
+--------
+
+The input resonance moves with process and MIM spread by three steps of the C_ex bank between the
+sign-off corners, so every die needs its own C_ex code. The tank moves less and needs a code only to
+recentre the gain. You set both codes on static pins. Run the trim as follows:
+
+1. Take the predicted codes for the die's process and the present temperature from the model's
+   code map (the figure below, or ``Model.predict_codes`` in ``lna.model``). They lie within
+   one LSB of the best codes at every sign-off corner, and the C_ex code stays on codes 2 to 5.
+2. Apply the predicted C_ex code, then confirm it against its two neighbours with a tone in the
+   band. The best C_ex code has the lowest worst-case reflection across 2.40 to 2.48 GHz, which
+   is also the highest received level when the source impedance is fixed. When two codes tie,
+   keep the one nearer the middle of the range.
+3. With that C_ex code, confirm the tank code against its neighbours on the gain at 2.44 GHz.
+
+Over -40 to 85 C the model moves neither code at any of the three sign-off processes, so a code
+found once at power-up can be kept while the die warms up.
+
+The sign-off benches run the same search on the transistors over all codes
+(``benches/trim_search.inc``): the eight C_ex codes on the worst S11 in the band, then the four
+tank codes on the gain. A search at power-up by an on-chip detector is a possible later option.
+The IP contains no logic for it, so it has no logic testbench and no OpenROAD flow.
+
+Model and its accuracy
+----------------------
+
+``lna.model`` is a nodal model of one half-circuit. The board (source, DC block, L_G with its
+loss, the 60 fF pad and the gate resistance), the route estimates between blocks, Ls, the tank
+inductors and their losses are lumped elements with the values of the netlists. The core, both
+banks, the mixer input and the bias block's gate feeds enter as admittance matrices, each fitted
+as Y(f) = G0 + G2 (f/f0)^2 + j 2 pi f C over 1.9 to 3.1 GHz. The core's three-port matrix (gate,
+source and output) comes from a simulation of the extracted core, so Cgd, its Miller gain and
+the gm of the source branch are all in it. The C_ex bank is held to its design weights,
+Y(code) = Y(0) + code (Y(7) - Y(0))/7, and the tank bank likewise with its codes 0 and 3.
+
+The trim bench (``python3 -m lna.trim``) simulates the blocks at the corner's temperature and
+at the far end of -40 to 85 C, and the model interpolates every fitted figure linearly between
+the two. It then runs the code search on the whole amplifier and compares:
+
+==========================================  =========  ============  ============  ============
+Figure                                      Limit      tt            ss_hot        ff_cold
+==========================================  =========  ============  ============  ============
+C_ex code, model and transistors                       3, 3          2, 2          5, 5
+Tank code, model and transistors                       2, 2          1, 1          3, 3
+Code error (LSB)                            1 max      0             0             0
+S11 minimum error, worst of 8 codes (%)     1.5 max    0.48          0.48          0.45
+S11 minimum at the trimmed code (GHz)                  2.461, 2.453  2.460, 2.448  2.428, 2.426
+Gain at 2.44 GHz (dB)                                  22.4, 22.3    22.0, 21.8    22.4, 22.3
+NF at 2.44 GHz (dB)                                    2.35, 2.32    2.98, 2.98    1.76, 1.69
+==========================================  =========  ============  ============  ============
+
+Where a cell holds two figures, the first is the model's and the second the transistors'.
+
+The worst S11 minimum error falls on code 2 at every corner. The drawn bank's units do not step
+exactly on the design weights, and the model keeps to them on purpose: a bank whose units 1 and
+4 are swapped then shows up as a code error of 3 LSB instead of being followed.
+
+Noise
+-----
+
+The model's noise factor is the sum of the terms below, each the output noise of one element
+referred to a 290 K source. Passive blocks make the noise of the real part of their admittance
+at the simulation temperature. The core's term is its drain noise current, from a ``.noise``
+run of the extracted core with gate and source at AC ground.
+
+======================================  =======  =======  =======
+Term of the noise factor F - 1          tt       ss_hot   ff_cold
+======================================  =======  =======  =======
+L_G loss                                0.141    0.168    0.109
+Gate resistance                         0.070    0.083    0.054
+C_ex bank                               0.063    0.096    0.029
+Ls loss                                 0.021    0.022    0.018
+Bias feed to the gates                  0.009    0.009    0.008
+Tank inductor and tank bank             0.126    0.181    0.085
+Mixer input                             0.004    0.006    0.003
+Input device and cascode                0.274    0.409    0.184
+Induced gate noise                      0.012    0.015    0.010
+Sum                                     0.718    0.988    0.500
+======================================  =======  =======  =======
+
+The kit's device cards have neither induced gate noise nor gate resistance, so the noise bench
+and the model add both as estimates:
+
+- Induced gate noise is a 1 ohm resistor whose noise drives 3.49 mS across gate and source of
+  each input device (delta = 2, uncorrelated with the drain noise). The transconductance is
+  that of tt's operating point with margin, since ``python3 -m lna.sizing`` gives 3.38 mS. It is
+  held at every corner, where the device's own gm would give less, so the figure is about
+  0.1 dB pessimistic away from tt.
+- Gate resistance is 5 ohm in series with each gate. ``python3 -m lna.sizing`` estimates 3.8 ohm
+  for the drawn device (24 fingers of 2 um with two poly contacts at each end).
+
+Compression and stability
+-------------------------
+
+The transistors compress at -13.4 dBm at tt, 8.6 dB above the limit. The model's estimate is
+-15.1 dBm, the input level at which the input device's cubic law takes 1 dB off its gm. Its
+other limit, the output reaching the cascode's knee, lies about 6 dB higher. The model is
+pessimistic by about 1.7 dB because it treats the device as memoryless at its gate.
+
+The stability factor stays above 1 from 0.1 to 10 GHz in both modes. In differential mode the
+feedback ratio abs(S12 S21)/(1 - abs(S11)^2 - abs(S22 - D S11*)) is 0.04 or less. In common mode
+it rises to 0.67 to 0.68 at 10 GHz, over the design's budget of 0.5, while mu stays at 1.18 or
+more. At 10 GHz the common-mode input is nearly lossless (abs(S11) of 0.99 behind L_G), so the
+ratio's denominator is small, and the feedback returns through the vss bond wire, which the
+core's common-mode current shares with the input's return. The benches take 1 nH for each bond.
+Keep the vss bond as short as your package allows, or use two: with vss held at the board's
+ground, a one-off run at tt reads a ratio of 0.06 (``doc/failures.rst``).
+
+Power and reference budget
+--------------------------
+
+=================================  ==========  ==========  ==========
+Current at tt, 1.8 V               Supply      Reference   Power
+=================================  ==========  ==========  ==========
+Core, both sides                   2.99 mA                 5.38 mW
+Tank bank holds and the rest       0.04 mA                 0.07 mW
+Replica, through ``iref``                      0.125 mA    0.23 mW
+Total                              3.03 mA     0.125 mA    5.68 mW
+=================================  ==========  ==========  ==========
+
+The reference power is counted at the supply voltage, as the benches' reference source is tied
+to vdd. The whole power is 4.82 mW at ss_hot and 6.52 mW at ff_cold.
+
+Layout
+------
+
+====================================  ===============  ========
+Block                                 Size             Area
+====================================  ===============  ========
+``lna_core``                          33.3 x 18.5 um   615 um2
+``lna_cex_bank``, one per side        41.7 x 67.6 um   2835 um2
+====================================  ===============  ========
+
+Both blocks are drawn by Magic scripts (``make layout``) and pass DRC and LVS in their own
+sign-off configurations. The inductors are off the drawn blocks: L_G is off-chip, and Ls and the
+tank inductors are lumped models with a Q of 10. The bias block and the tank bank are not drawn
+yet.
+
+Figures
+-------
+
+.. figure:: datasheet_s11_codes.png
+
+   CAPTION_S11
+
+.. figure:: datasheet_temperature.png
+
+   CAPTION_TEMPERATURE
+
+.. figure:: datasheet_codes.png
+
+   CAPTION_CODES
+
+.. figure:: datasheet_stability.png
+
+   CAPTION_STABILITY
+
+.. figure:: datasheet_compression.png
+
+   CAPTION_COMPRESSION
+
+.. figure:: layout_lna_core.png
+
+   ``lna_core``, drawn by ``layout/lna_core.tcl`` and rendered by ``python3 -m lna.layout_png``.
+
+.. figure:: layout_lna_cex_bank.png
+
+   ``lna_cex_bank``, drawn by ``layout/lna_cex_bank.tcl`` and rendered the same way.

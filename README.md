@@ -25,43 +25,61 @@ bias. The codes are static pins, so the IP contains no logic.
 The core (`lna_core`) and both C_ex banks (`lna_cex_bank`) are drawn in Magic and simulated from
 their extracted netlists (capacitance only). The bias block, the tank bank and the inductors are
 still schematic: transistors, lumped inductors, and wire-load estimates for the routes between
-blocks. Every figure below comes from `signoff run signoff/lna.toml`, run by CI (`bash .ci/run`
-on a clean clone) on 2026-12-24 at commit 811b770, with both extracted netlists in every bench.
-signoff reports these rows as met on the schematic, and the netlist column of
+blocks. Every figure below comes from `signoff run signoff/lna.toml` on 2026-12-24 at commit
+RUNCOMMIT, with both extracted netlists in every bench, and reads SIGNOFF PASS. The source column
+says what made each figure: "extracted" is a transistor bench on the extracted core and banks,
+and "model" is `lna.model`, fitted in the same run to block simulations of the extracted blocks.
+signoff itself labels the rows "met on the schematic", and the netlist column of
 `build/signoff/lna/spec/values.csv` reads schematic, because the bias block and the tank bank are
 not drawn; the run's own note names those two as the blocks simulated from their SPICE netlists.
-Its spec check reads OPEN, because the trim rows wait for the model.
 
-| row | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| S11 across 2.40 to 2.48 GHz, after trim | -10 dB or less | -20.8 dB | -19.2 dB | -18.8 dB | met |
-| voltage gain at 2.44 GHz into the mixer load | 10 dB or more | 22.3 dB | 21.8 dB | 22.3 dB | met |
-| noise figure at 2.44 GHz, 290 K source | 4.5 dB or less | 2.32 dB | 2.98 dB | 1.69 dB | met |
-| mu, differential mode, 0.1 to 10 GHz | above 1 | 1.0076 | 1.0068 | 1.0071 | met |
-| mu, common mode, 0.1 to 10 GHz | above 1 | 1.217 | 1.180 | 1.184 | met |
-| input 1 dB compression, transient | -22 dBm or more | -13.4 dBm | -13.9 dBm | -13.4 dBm | met |
-| C_ex code, model against transistor sweep | 1 LSB or less | | | | open: no model yet |
-| tank code, model against transistor sweep | 1 LSB or less | | | | open: no model yet |
-| model S11 minimum against the transistors' | 1.5% or less | | | | open: no model yet |
-| supply power, reference included | 12 mW or less at tt | 5.68 mW | (4.82 mW) | (6.52 mW) | met |
-| whole amplifier in transient at tt | 10 dB or more | 22.3 dB | | | met |
-| whole amplifier in transient | 10 dB or more | 22.3 dB | 21.8 dB | 22.3 dB | met |
-| S11 with mismatch, 8 samples at tt | -10 dB or less | -20.5 dB worst | | | met |
-| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | 2.33 dB worst | | | met |
-| stretch: noise figure at tt | 3 dB or less | 2.32 dB | | | met |
-| stretch: gain at tt | 15 dB or more | 22.3 dB | | | met |
+| row | limit | source | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| S11 across 2.40 to 2.48 GHz, after trim | -10 dB or less | extracted | -20.8 dB | -19.2 dB | -18.8 dB | met |
+| voltage gain at 2.44 GHz into the mixer load | 10 dB or more | extracted | 22.3 dB | 21.8 dB | 22.3 dB | met |
+| noise figure at 2.44 GHz, 290 K source | 4.5 dB or less | extracted | 2.32 dB | 2.98 dB | 1.69 dB | met |
+| mu, differential mode, 0.1 to 10 GHz | above 1 | extracted | 1.0076 | 1.0068 | 1.0071 | met |
+| mu, common mode, 0.1 to 10 GHz | above 1 | extracted | 1.217 | 1.180 | 1.184 | met |
+| input 1 dB compression, transient | -22 dBm or more | extracted | -13.4 dBm | -13.9 dBm | -13.4 dBm | met |
+| C_ex code, model against transistor sweep | 1 LSB or less | model and extracted | 0 (3, 3) | 0 (2, 2) | 0 (5, 5) | met |
+| tank code, model against transistor sweep | 1 LSB or less | model and extracted | 0 (2, 2) | 0 (1, 1) | 0 (3, 3) | met |
+| model S11 minimum against the transistors', worst of 8 codes | 1.5% or less | model and extracted | 0.48% | 0.48% | 0.45% | met |
+| supply power, reference included | 12 mW or less at tt | extracted | 5.68 mW | (4.82 mW) | (6.52 mW) | met |
+| whole amplifier in transient at tt | 10 dB or more | extracted | 22.3 dB | | | met |
+| whole amplifier in transient | 10 dB or more | extracted | 22.3 dB | 21.8 dB | 22.3 dB | met |
+| S11 with mismatch, 8 samples at tt | -10 dB or less | extracted | -20.5 dB worst | | | met |
+| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | extracted | 2.33 dB worst | | | met |
+| stretch: noise figure at tt | 3 dB or less | extracted | 2.32 dB | | | met |
+| stretch: gain at tt | 15 dB or more | extracted | 22.3 dB | | | met |
 
-The power in parentheses is printed by the same transient at the other corners, which the
+The codes in parentheses are the model's prediction and the transistor search's best code. The
+power in parentheses is printed by the same transient at the other corners, which the
 specification does not bound.
+
+The trim bench also prints the model's own figures beside the transistors', at the best codes:
+
+| figure | source | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S11 minimum at the trimmed C_ex code | model | 2.461 GHz | 2.460 GHz | 2.428 GHz |
+| S11 minimum at the trimmed C_ex code | extracted | 2.453 GHz | 2.448 GHz | 2.426 GHz |
+| gain at 2.44 GHz | model | 22.4 dB | 22.0 dB | 22.4 dB |
+| gain at 2.44 GHz | extracted | 22.3 dB | 21.8 dB | 22.3 dB |
+| noise figure at 2.44 GHz | model | 2.35 dB | 2.98 dB | 1.76 dB |
+| noise figure at 2.44 GHz | extracted | 2.32 dB | 2.98 dB | 1.69 dB |
+| input 1 dB compression | model | -15.1 dBm | -15.1 dBm | -15.0 dBm |
+
+The planted faults are both caught in that run: the bias resistor with its w and l swapped fails
+S11 at every corner, and the C_ex bank with units 1 and 4 swapped moves the best code at tt from 3
+to 6 while the model stays on 3.
 
 The specification asks for P1dB from a schematic transient. The row above runs on the extracted
 blocks, which is the stricter case. The same deck on the schematic
 (`signoff sim signoff/lna.toml p1db --corner CORNER --schematic`, run on 2026-12-24 at commit
-811b770) gives -12.8 dBm at tt, -13.1 dBm at ss_hot and -13.1 dBm at ff_cold. Without the drawn
-blocks' wiring the schematic trims to C_ex codes 5, 4 and 7 there, because the bank is centred
-on the extracted blocks.
+811b770, whose circuit is the same) gives -12.8 dBm at tt, -13.1 dBm at ss_hot and -13.1 dBm at
+ff_cold. Without the drawn blocks' wiring the schematic trims to C_ex codes 5, 4 and 7 there,
+because the bank is centred on the extracted blocks.
 
-The project's own rows, from the same run, hold the repairs of the circuit's reviews:
+The project's own rows (extracted), from the same run, hold the repairs of the circuit's reviews:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -126,8 +144,8 @@ You need these tools on the machine:
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45, Magic, Netgen and the SKY130 PDK under `$PDK_ROOT`.
 - Python 3.11. The Makefile makes its own environment in `build/venv` from `requirements.txt`:
-  NumPy, scikit-rf (its `se2gmm` does the mixed-mode conversion of the stability bench), pytest
-  and KLayout's Python module (for the layout pictures).
+  NumPy, scikit-rf (its `se2gmm` does the mixed-mode conversion of the stability bench), pytest,
+  KLayout's Python module (for the layout pictures) and Matplotlib (for the datasheet plots).
 
 The main job draws both blocks, then runs every bench of the amplifier at tt on the extracted
 blocks and prints S11, gain, NF, mu, the stress and headroom figures, P1dB, power and the trimmed
@@ -143,8 +161,10 @@ its corners, and prints `signoff/pending`:
 
 CI runs `bash .ci/run`, which checks for the machine's tools and calls both. `make layout` draws
 the blocks into `build/layout`, `make crossings` reruns the crossing corners and rewrites
-`doc/crossings.rst`, `make sizing` prints the PCSNIM sizing, and `python3 -m lna.layout_png
-lna_core lna_cex_bank` redraws the layout pictures from `build/layout`.
+`doc/crossings.rst`, `make sizing` prints the PCSNIM sizing, and `make datasheet` redraws the
+datasheet's plots and the layout pictures from the last `signoff run` of the amplifier in
+`build/signoff/lna`. `doc/datasheet.rst` is the user guide: ports, trim procedure, the model,
+noise, power and layout.
 
 ## Ports
 
@@ -158,9 +178,12 @@ lna_core lna_cex_bank` redraws the layout pictures from `build/layout`.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
-The trim codes must be found at power-up by a search on the receiver. The benches do it by
-sweeping the eight C_ex codes on the worst S11 across the band, then the four tank codes on the
-gain at 2.44 GHz; a tie goes to the code nearer the middle (`benches/trim_search.inc`).
+The trim codes come from the model's prediction for the die's process and temperature, confirmed
+on the receiver against the neighbouring codes (`doc/datasheet.rst`, section Trimming). The
+benches search every code on the transistors: the eight C_ex codes on the worst S11 across the
+band, then the four tank codes on the gain at 2.44 GHz; a tie goes to the code nearer the middle
+(`benches/trim_search.inc`). The trim bench (`python3 -m lna.trim`) holds the model's codes to
+that search.
 
 ## Blocks and files
 
@@ -173,10 +196,10 @@ gain at 2.44 GHz; a tie goes to the code nearer the middle (`benches/trim_search
 | `cells/lna.spice` | the blocks, Ls and tank inductors, wire-load estimates of the routes between blocks |
 | `cells/ind_q.spice` | lumped inductor with a series loss set for its Q at 2.44 GHz |
 | `layout/` | Magic scripts that draw `lna_core` and `lna_cex_bank` |
-| `benches/` | board model, mixer load, trim search, the `sp`, `noise`, `stab`, `tran`, `stress` and `p1db` decks, and each drawn block's own deck |
+| `benches/` | board model, mixer load, trim search, the `sp`, `noise`, `stab`, `tran`, `stress` and `p1db` decks, each drawn block's own deck, and the model's block fixtures and the trim bench's amplifier deck |
 | `crossings/` | the configuration of the crossing corners |
-| `lna/` | sizing, measurement, bench figures, the stress pair list, the crossings run, the layout pictures and the corner coverage check |
-| `doc/` | design review table, design failure notes, crossings and layout pictures |
+| `lna/` | sizing, measurement, bench figures, the amplifier model and its trim bench, the stress pair list, the crossings run, the datasheet plots, the layout pictures and the corner coverage check |
+| `doc/` | datasheet with its plots, design review table, design failure notes, crossings and layout pictures |
 
 `benches/stress_pairs.inc` is generated by `python3 -m lna.stress` from the cells' netlists and
 must be regenerated when a MOS is added or rewired; a test fails when it is out of date.
