@@ -10,7 +10,7 @@ recentres the output tank. A replica mirror fed by your reference current sets t
 trim codes are static pins, and the IP contains no logic.
 
 Every transistor figure in this datasheet comes from ``signoff run signoff/lna.toml`` at commit
-RUNCOMMIT (2026-12-24), with the core and both C_ex banks simulated from their extracted layouts
+d473218 (2026-12-24), with the core and both C_ex banks simulated from their extracted layouts
 (capacitance only). The bias block, the tank bank and the inductors are schematic. Figures marked
 "model" come from ``lna.model``, fitted in the same run to block simulations of the extracted
 blocks at each corner.
@@ -224,23 +224,44 @@ Figures
 
 .. figure:: datasheet_s11_codes.png
 
-   CAPTION_S11
+   Differential S11 at tt for each C_ex code, from the transistor sweeps of the trim bench with
+   the tank at its trimmed code. The search picks code 3, whose worst point across 2.40 to 2.48
+   GHz is -20.8 dB. From ``signoff run signoff/lna.toml`` at commit d473218, 2026-12-24, drawn
+   by ``make datasheet``.
 
 .. figure:: datasheet_temperature.png
 
-   CAPTION_TEMPERATURE
+   Noise figure (290 K source) and voltage gain at 2.44 GHz from -40 to 85 C, from the model
+   fitted to each corner's blocks, at the codes that the model predicts at each temperature.
+   Circles are the transistor figures at each corner's own temperature. Over the range the
+   model gives 1.76 to 2.98 dB of noise figure and 21.7 to 22.8 dB of gain. The blocks were
+   simulated at tt -40 to 27 C, ss_hot -40 to 85 C, ff_cold -40 to 85 C, and the model
+   extrapolates linearly beyond them. From ``signoff run signoff/lna.toml`` at commit d473218,
+   2026-12-24, drawn by ``make datasheet``.
 
 .. figure:: datasheet_codes.png
 
-   CAPTION_CODES
+   C_ex and tank codes that the model predicts from -40 to 85 C for each corner's process, supply
+   and reference, with the lines offset slightly to stay apart. The model keeps one pair of
+   codes for each corner across the whole range. Circles are the codes of the transistor search
+   at each corner's own temperature (tt 3 and 2, ss_hot 2 and 1, ff_cold 5 and 3), which the
+   model matches at every corner. From ``signoff run signoff/lna.toml`` at commit d473218,
+   2026-12-24, drawn by ``make datasheet``.
 
 .. figure:: datasheet_stability.png
 
-   CAPTION_STABILITY
+   Stability factor mu and feedback ratio of the amplifier from 0.1 to 10 GHz in differential mode
+   (100 ohm) and common mode (25 ohm), at tt, ss_hot, ff_cold. The least mu is 1.0068 in
+   differential mode (ss_hot) and 1.180 in common mode (ss_hot). From ``signoff run
+   signoff/lna.toml`` at commit d473218, 2026-12-24, drawn by ``make datasheet``.
 
 .. figure:: datasheet_compression.png
 
-   CAPTION_COMPRESSION
+   Differential output amplitude at 2.44 GHz into the mixer load against the available input
+   power, from the transient sweep at tt with the trimmed codes. The gain against the source's
+   open-circuit voltage is 16.2 dB at -40 dBm, and it falls by 1 dB at an input of -13.4 dBm.
+   From ``signoff run signoff/lna.toml`` at commit d473218, 2026-12-24, drawn by ``make
+   datasheet``.
 
 .. figure:: layout_lna_core.png
 

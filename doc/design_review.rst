@@ -35,7 +35,7 @@ made on 2026-12-24, unless a row says otherwise.
      - ``lna/model.py`` takes the core's gate, source and output admittance matrix from a block
        simulation of the extracted core, so Cgd, its Miller gain and the source branch's gm are in
        it, and composes it with the board, the banks and Ls by nodal analysis.
-     - ``trim`` in ``signoff run signoff/lna.toml`` at commit RUNCOMMIT: S11 minimum within 0.48%,
+     - ``trim`` in ``signoff run signoff/lna.toml`` at commit d473218: S11 minimum within 0.48%,
        0.48% and 0.45% of the transistors' (worst of the eight C_ex codes) at tt, ss_hot and
        ff_cold, codes 0 LSB off. ``tests/test_model.py`` holds the model to an ngspice run of a
        linear network with Cgd.

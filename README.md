@@ -26,7 +26,7 @@ The core (`lna_core`) and both C_ex banks (`lna_cex_bank`) are drawn in Magic an
 their extracted netlists (capacitance only). The bias block, the tank bank and the inductors are
 still schematic: transistors, lumped inductors, and wire-load estimates for the routes between
 blocks. Every figure below comes from `signoff run signoff/lna.toml` on 2026-12-24 at commit
-RUNCOMMIT, with both extracted netlists in every bench, and reads SIGNOFF PASS. The source column
+d473218, with both extracted netlists in every bench, and reads SIGNOFF PASS. The source column
 says what made each figure: "extracted" is a transistor bench on the extracted core and banks,
 and "model" is `lna.model`, fitted in the same run to block simulations of the extracted blocks.
 signoff itself labels the rows "met on the schematic", and the netlist column of
