@@ -286,6 +286,13 @@ def transistor_figure(entry, name, corner):
     return entry["figures"][name]
 
 
+def temperature_axis(axes):
+    axes.set_xlabel("temperature (C)")
+    axes.set_xlim(*TEMPERATURE_AXIS_C)
+    axes.set_xticks(TEMPERATURE_TICKS_C)
+    axes.grid(alpha=0.3)
+
+
 def temperature(models, doc, commit):
     figure, (nf_axes, gain_axes) = new_figure(2)
     for corner, entry in models.items():
@@ -300,11 +307,8 @@ def temperature(models, doc, commit):
                        markerfacecolor="none")
     for axes, label in ((nf_axes, "noise figure at 2.44 GHz (dB)"),
                         (gain_axes, "voltage gain at 2.44 GHz (dB)")):
-        axes.set_xlabel("temperature (C)")
+        temperature_axis(axes)
         axes.set_ylabel(label)
-        axes.set_xlim(*TEMPERATURE_AXIS_C)
-        axes.set_xticks(TEMPERATURE_TICKS_C)
-        axes.grid(alpha=0.3)
     figure.suptitle("Noise figure and gain at the model's own codes", fontsize=10)
     corner_legend(figure, models, "transistors")
 
@@ -342,10 +346,7 @@ def codes(models, doc, commit):
     tank_axes.set_yticks(range(4))
     tank_axes.set_ylabel("tank code")
     for axes in (cex_axes, tank_axes):
-        axes.set_xlabel("temperature (C)")
-        axes.set_xlim(*TEMPERATURE_AXIS_C)
-        axes.set_xticks(TEMPERATURE_TICKS_C)
-        axes.grid(alpha=0.3)
+        temperature_axis(axes)
     figure.suptitle("Trim codes against temperature", fontsize=10)
     corner_legend(figure, models, "transistor search")
 

@@ -249,7 +249,10 @@ class Model:
     def from_folder(cls, folder):
         return cls(read_blocks(folder, 0), read_blocks(folder, 1))
 
-    def blocks(self, temperature):
+    def blocks(self, temperature=None):
+        """Block figures at a temperature, by default the first block run's."""
+        if temperature is None:
+            return self.first
         weight = (temperature - self.first.temperature) / (self.second.temperature - self.first.temperature)
         return self.first.blend(self.second, weight)
 
@@ -291,10 +294,8 @@ class Model:
     def matrix(self, blocks, frequency, cex_code, tank_code, with_source):
         matrix = np.zeros((NODE_COUNT, NODE_COUNT), dtype=complex)
         for name, nodes, admittance in self.elements(blocks, frequency, cex_code, tank_code):
-            if len(nodes) == 2 and np.ndim(admittance) == 0:
+            if np.ndim(admittance) == 0:
                 _stamp(matrix, nodes[0], nodes[1], admittance)
-            elif nodes[-1] is None:
-                _stamp(matrix, nodes[0], None, complex(np.squeeze(admittance)))
             else:
                 # multi-port block, each port to ground
                 index = np.array(nodes)
@@ -306,7 +307,7 @@ class Model:
     # Small-signal figures
 
     def input_impedance(self, frequency, cex_code, tank_code=SEARCH_TANK_CODE, temperature=None):
-        blocks = self.blocks(self.first.temperature if temperature is None else temperature)
+        blocks = self.blocks(temperature)
         return np.array([np.linalg.solve(self.matrix(blocks, f, cex_code, tank_code, False),
                                          np.eye(NODE_COUNT)[NODE_SOURCE])[NODE_SOURCE]
                          for f in np.atleast_1d(frequency)])
@@ -317,7 +318,7 @@ class Model:
 
     def gain_db(self, cex_code, tank_code, temperature=None, frequency=F0):
         """Voltage gain from the source side of the DC block to the output, at one frequency."""
-        blocks = self.blocks(self.first.temperature if temperature is None else temperature)
+        blocks = self.blocks(temperature)
         volts = np.linalg.solve(self.matrix(blocks, frequency, cex_code, tank_code, False),
                                 np.eye(NODE_COUNT)[NODE_SOURCE])
         return float(measure.magnitude_db(volts[NODE_OUT] / volts[NODE_SOURCE]))
@@ -355,7 +356,7 @@ class Model:
     def noise_terms(self, cex_code, tank_code, temperature=None, frequency=F0):
         """Output noise power density of each term in V^2/Hz, sources at the simulation
         temperature, as the noise bench takes them."""
-        blocks = self.blocks(self.first.temperature if temperature is None else temperature)
+        blocks = self.blocks(temperature)
         kelvin = blocks.temperature + KELVIN
         thermal = 4 * BOLTZMANN * kelvin
         impedance = np.linalg.inv(self.matrix(blocks, frequency, cex_code, tank_code, True))
@@ -369,9 +370,7 @@ class Model:
             if name in ("dc block", "pad", "routes", "core"):
                 continue
             admittance = np.atleast_2d(admittance)
-            if nodes[-1] is None:
-                vector = transfer(nodes[:1])
-            elif admittance.size == 1:
+            if admittance.size == 1:
                 vector = transfer(nodes[:1]) - transfer(nodes[1:])
             else:
                 vector = transfer(nodes)
@@ -401,7 +400,7 @@ class Model:
     def compression_dbm(self, cex_code, tank_code, temperature=None):
         """Input 1 dB compression in dBm available from the 100 ohm source, the lower of the
         device's cubic law at its gate and the output's knee."""
-        blocks = self.blocks(self.first.temperature if temperature is None else temperature)
+        blocks = self.blocks(temperature)
         impedance = np.linalg.inv(self.matrix(blocks, F0, cex_code, tank_code, True))
         # per volt of source voltage on each side
         gate_source = abs(impedance[NODE_GATE, NODE_SOURCE] - impedance[NODE_SOURCE_PIN, NODE_SOURCE]) / SOURCE_OHM

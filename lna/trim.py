@@ -104,8 +104,7 @@ def simulate_amplifier(folder, header, netlist):
 def transistor_minimum(folder, code):
     data = measure.read_wrdata(folder / f"trim_s11_code{code}", ["frequency", "vin_p", "vin_n", "iin_p", "iin_n"])
     impedance = (data["vin_p"] - data["vin_n"]) / ((data["iin_p"] - data["iin_n"]) / 2)
-    s11 = measure.s11_db(impedance, figures.DIFFERENTIAL_OHM)
-    return minimum_frequency(data["frequency"], s11), data["frequency"], s11
+    return minimum_frequency(data["frequency"], measure.s11_db(impedance, figures.DIFFERENTIAL_OHM))
 
 
 def trim(folder, temperature):
@@ -125,7 +124,7 @@ def trim(folder, temperature):
     errors = {}
     minima = {}
     for code in range(CEX_CODES):
-        measured, _, _ = transistor_minimum(folder, code)
+        measured = transistor_minimum(folder, code)
         predicted = model.s11_minimum(code, tank, temperature)
         minima[code] = {"model_hz": predicted, "transistor_hz": measured}
         errors[code] = 100 * abs(predicted / measured - 1)

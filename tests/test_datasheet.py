@@ -5,22 +5,7 @@ import json
 import numpy as np
 
 from lna import datasheet
-
-
-def write_table(path, columns):
-    names = []
-    rows = []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            rows += [values.real, values.imag]
-        else:
-            names.append(name)
-            rows.append(values)
-    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row)
-                                 for row in np.column_stack(rows)]
-    path.write_text("\n".join(lines) + "\n")
+from wrdata_table import write_table
 
 
 def port_columns(frequency, load_ohm, gain=None):

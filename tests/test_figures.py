@@ -7,24 +7,9 @@ import numpy as np
 import pytest
 
 from lna import figures, measure
+from wrdata_table import write_table
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def write_table(path, columns):
-    names = []
-    rows = []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            rows += [values.real, values.imag]
-        else:
-            names.append(name)
-            rows.append(values)
-    table = np.column_stack(rows)
-    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def sp_folder(tmp_path, load_ohm, gain):
