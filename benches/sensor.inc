@@ -12,3 +12,13 @@ Xsense_m1p inp xlna.xcore.xp xlna.srcp vss sensor
 Xsense_m1n inn xlna.xcore.xn xlna.srcn vss sensor
 Xsense_m3p xlna.vcas outp xlna.xcore.xp vss sensor
 Xsense_m3n xlna.vcas outn xlna.xcore.xn vss sensor
+
+* vcas source sensor
+* One 10 um finger of the bias block's PMOS that feeds the vcas branch.
+.subckt sensor_p g d s b
+Egs gs 0 g s 1
+Eds ds 0 d s 1
+Ebs bs 0 b s 1
+XMsense ds gs 0 bs sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends sensor_p
+Xsense_vcas_source xlna.xbias.pbias xlna.xbias.vraw vdd vdd sensor_p

@@ -29,6 +29,7 @@ set num_threads=1
 * 25 ns from the operating point; the post script reads the last 20 ns
 save all @m.xsense_m1p.xmsense.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_m1n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_vcas_source.xmsense.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2p 25n 0 2p
 let vin_p = v(src_p)
 let vin_n = v(src_n)
@@ -38,14 +39,16 @@ let supply_w = -v(vsup) * i(vsupply)
 let reference_w = -v(vref) * i(vrefsup)
 let iref_pin_a = i(viref_pin)
 let iref_pin_v = v(iref_pin)
+let vdd_pin_v = v(vdd)
 let core_p_a = i(l.xlna.xls_p.l1)
 let core_n_a = i(l.xlna.xls_n.l1)
 let margin_m1p = v(xsense_m1p.ds) - @m.xsense_m1p.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m1n = v(xsense_m1n.ds) - @m.xsense_m1n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m3p = v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m3n = v(xsense_m3n.ds) - @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_vcas_source = abs(v(xsense_vcas_source.ds)) - abs(@m.xsense_vcas_source.xmsense.msky130_fd_pr__pfet_01v8[vdsat])
 set wr_singlescale
 set wr_vecnames
-wrdata tran_wave.txt vin_p vin_n vout_p vout_n supply_w reference_w iref_pin_a iref_pin_v core_p_a core_n_a margin_m1p margin_m1n margin_m3p margin_m3n
+wrdata tran_wave.txt vin_p vin_n vout_p vout_n supply_w reference_w iref_pin_a iref_pin_v vdd_pin_v core_p_a core_n_a margin_m1p margin_m1n margin_m3p margin_m3n margin_vcas_source
 .endc
 .end

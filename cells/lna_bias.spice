@@ -1,22 +1,16 @@
 * poplna bias: replica mirror and cascode gate
 .subckt lna_bias iref gp gn vcas vdd vss
 
-* cascode level shift
-* iref enters through this resistor, so the pin and vcas sit about 0.42 V above the replica
-* gate. M1's Vds then follows its Vgs, and keeps 0.15 V over Vdsat even with slow devices
-* and low resistors at 85 C and 1.62 V. The replica's cascode keeps its own Vgs less this
-* drop, 0.35 V or more over Vdsat at every corner.
-XRshift iref grep vss sky130_fd_pr__res_high_po W=0.35 L=2.4
-
 * replica of one side at 1/12 of its width (4 um against 48 um), fed by iref, 125 uA nominal
 * for 1.5 mA per side
+* The pin is the replica's gate, about 1.0 V, so the receiver's reference keeps 0.6 V or more.
 * Each finger is its own 2 um device, as in the extracted core. Written as W=4 nf=2, the
 * replica left the extracted core's current 3.4% high at ff_cold.
-XMrepA grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
-XMrepB grep vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrepA iref vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrepB iref vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 * gate on the cascode drain, so the pair works as a cascoded diode
-XMrinA nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
-XMrinB nrep grep nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrinA nrep iref nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrinB nrep iref nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 
 * replica source resistor
 * Six units of R_cm's res_high_po in series are 24 R_cm, the DC drop of R_cm at 1/12 of
@@ -34,14 +28,58 @@ XRls3 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRls4 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * replica gate filter
-XCgate grep vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCgate iref vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * gate feeds, 100 kohm each: series-equivalent noise well under 2 ohm at the gate
-XRgp grep gp vss sky130_fd_pr__res_high_po W=0.35 L=100
-XRgn grep gn vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRgp iref gp vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRgn iref gn vss sky130_fd_pr__res_high_po W=0.35 L=100
 
-* cascode gate, the pin's level through an RC filter
-XRcas iref vcas vss sky130_fd_pr__res_high_po W=0.35 L=20
+* copy of half the reference
+* One replica finger and its cascode at the replica's current density, so the copy is half of
+* iref. Its source shares a second replica resistor with the level-shift diode below, which
+* carries the other half.
+XMcc pbias vcas ncopy vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMcin ncopy iref nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+
+* vcas source from vdd
+* One long PMOS on each side of the mirror. At 62.5 uA and W/L of 480 its Vdsat stays under
+* 0.1 V, because the source keeps only about 0.25 V at 1.62 V and 85 C. L = 1 um holds the
+* copy within about 4% of the diode side over the 0.3 to 0.6 V that their Vsd differ.
+XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+XMps vraw pbias vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+
+* level shift to vcas
+* vcas stands this drop above a replica finger's gate voltage, so M1's Vds follows its Vgs and
+* keeps 0.15 V over Vdsat with slow devices and high resistors at 85 C and 1.62 V. The
+* replica's cascode keeps its own Vgs less this drop, 0.35 V or more over Vdsat.
+XRshift vraw nlevel vss sky130_fd_pr__res_high_po W=0.35 L=7.0
+XMlevel nlevel nlevel nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+
+* copy and level-shift source resistor, the replica's own at the same current
+XRsh1 nshift ns1 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRsh2 ns1 ns2 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRsh3 ns2 ns3 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRsh4 ns3 ns4 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRsh5 ns4 ns5 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRsh6 ns5 nsl vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRshl1 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRshl2 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRshl3 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRshl4 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+
+* start-up
+* The copy needs vcas and vcas needs the copy, so every current can also sit at zero. While
+* vcas is under about 1 V, this inverter turns the start-up device on, which pulls the mirror
+* on hard. Biased, vcas stands within the PMOS threshold of vdd at every corner, so the
+* inverter draws no current and the start-up device is off.
+XMsensep nstart vcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsensen nstart vcas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMstart pbias nstart vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode gate filter
+* About 3 kohm into 5 pF: the branch's noise is filtered from 11 MHz up, and vcas follows
+* the start-up within about 15 ns, before the reference lifts iref far.
+XRcas vraw vcas vss sky130_fd_pr__res_high_po W=0.35 L=2
 XCcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 XCcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 

@@ -109,11 +109,18 @@ def tran(folder):
     # Least Vds - Vdsat of the input devices and cascodes
     margins = {name: float(np.min(data[f"margin_{name}"][window]))
                for name in ("m1p", "m1n", "m3p", "m3n")}
+
+    # Reference pin's compliance and the vcas source's margin over the whole run
+    compliance = float(np.min(data["vdd_pin_v"] - data["iref_pin_v"]))
+    source_margin = float(np.min(data["margin_vcas_source"]))
+    progress(f"reference pin {compliance:.4f} V under vdd, vcas source {source_margin:.4f} V over Vdsat")
     return {"gain_db": float(20 * np.log10(vout / vin)),
             "power_mw": float(1e3 * (supply + reference)),
             "supply_mw": float(1e3 * supply),
             "reference_mw": float(1e3 * reference),
             "iref_v": average("iref_pin_v"),
+            "iref_compliance_v": compliance,
+            "vcas_source_margin_v": source_margin,
             "core_current_ma": average("core_p_a") * 1e3,
             "core_current_error_pct": max(abs(value) for value in errors.values()),
             "core_current_error_p_pct": errors["p"],

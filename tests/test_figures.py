@@ -77,7 +77,7 @@ def test_noise_figure_refers_hot_source(tmp_path):
     assert results["nf_db"] == pytest.approx(10 * np.log10(1 + 358 / 290), abs=1e-3)
 
 
-def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0):
+def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0, pin_rise_v=0.0):
     time = np.sort(np.concatenate([np.linspace(0, 25e-9, 9000),
                                    np.random.default_rng(7).uniform(0, 25e-9, 3000)]))
     tone = 1e-3 * np.sin(2 * np.pi * 2.44e9 * time)
@@ -85,13 +85,17 @@ def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0):
     # M1's margin dips by dip_v at 20 ns, inside the window
     margin = 0.3 - dip_v * np.exp(-((time - 20e-9) / 0.2e-9) ** 2)
     full = np.full(time.size, 1.0)
+
+    # The reference pin rises by pin_rise_v at 2 ns, before the window
+    pin = 1.0 + pin_rise_v * np.exp(-((time - 2e-9) / 0.2e-9) ** 2)
     write_table(tmp_path / "tran_wave.txt", {
         "time": time, "vin_p": tone / 2, "vin_n": -tone / 2, "vout_p": 1.7 + gain * tone / 2,
         "vout_n": 1.7 - gain * tone / 2, "supply_w": full * supply_w,
-        "reference_w": full * 2e-4, "iref_pin_a": full * 125e-6, "iref_pin_v": full * 1.34,
+        "reference_w": full * 2e-4, "iref_pin_a": full * 125e-6, "iref_pin_v": pin,
+        "vdd_pin_v": full * 1.62,
         "core_p_a": full * core_a[0], "core_n_a": full * core_a[1],
         "margin_m1p": margin, "margin_m1n": full * 0.31, "margin_m3p": full * 0.9,
-        "margin_m3n": full * 0.95})
+        "margin_m3n": full * 0.95, "margin_vcas_source": 0.08 - margin / 10})
     return tmp_path
 
 
@@ -100,7 +104,7 @@ def test_tran_gain_and_power(tmp_path):
     print(results)
     assert results["gain_db"] == pytest.approx(20.0, abs=0.01)
     assert results["power_mw"] == pytest.approx(5.2, rel=1e-6)
-    assert results["iref_v"] == pytest.approx(1.34, rel=1e-6)
+    assert results["iref_v"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_tran_catches_factor_of_two(tmp_path):
@@ -124,6 +128,19 @@ def test_tran_headroom_is_the_least_margin(tmp_path):
     assert results["headroom_m1_v"] == pytest.approx(0.1, abs=2e-3)
     assert results["headroom_m3_v"] == pytest.approx(0.9, rel=1e-6)
     assert results["headroom_v"] == results["headroom_m1_v"]
+
+
+def test_tran_reference_compliance_over_the_whole_run(tmp_path):
+    results = figures.tran(tran_folder(tmp_path, 10.0, 5e-3, pin_rise_v=0.3))
+    print(results)
+    assert results["iref_compliance_v"] == pytest.approx(0.32, abs=2e-3)
+    assert results["iref_v"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_tran_vcas_source_margin_is_its_least(tmp_path):
+    results = figures.tran(tran_folder(tmp_path, 10.0, 5e-3, dip_v=0.2))
+    print(results)
+    assert results["vcas_source_margin_v"] == pytest.approx(0.05, abs=2e-4)
 
 
 def test_tran_without_reference_current_fails(tmp_path):
