@@ -85,24 +85,37 @@ Trimming
 
 The input resonance moves with process and MIM spread by three steps of the C_ex bank between the
 sign-off corners, so every die needs its own C_ex code. The tank moves less and needs a code only to
-recentre the gain. You set both codes on static pins. Run the trim as follows:
+recentre the gain. You set both codes on static pins, and the receiver keeps them in its fuses.
 
-1. Take the predicted codes for the die's process and the present temperature from the model's
-   code map (the figure below, or ``Model.predict_codes`` in ``lna.model``). They lie within
-   one LSB of the best codes at every sign-off corner, and the C_ex code stays on codes 2 to 5.
-2. Apply the predicted C_ex code, then confirm it against its two neighbours with a tone in the
-   band. The best C_ex code has the lowest worst-case reflection across 2.40 to 2.48 GHz, which
-   is also the highest received level when the source impedance is fixed. When two codes tie,
-   keep the one nearer the middle of the range.
-3. With that C_ex code, confirm the tank code against its neighbours on the gain at 2.44 GHz.
+1. Take the predicted codes for the die's process from the model's code map (the figure below, or
+   ``Model.predict_codes`` in ``lna.model``). They lie within one LSB of the best codes at every
+   sign-off corner, and the C_ex code stays on codes 2 to 5 at the sign-off corners and the
+   crossings.
+2. At production test, set the C_ex code from a reflection measurement at the RF port. Measure S11
+   across 2.40 to 2.48 GHz at each code that the model's map allows (2 to 5) and keep the code
+   with the least worst-case reflection in the band. When two codes tie, keep the one nearer the
+   middle of the range.
+3. With that C_ex code, set the tank code. You can confirm it on the die by the received level of
+   a fixed tone at 2.44 GHz, because the tank code with the highest level is the one with the
+   highest gain.
 
-Over -40 to 85 C the model moves neither code at any of the three sign-off processes, so a code
-found once at power-up can be kept while the die warms up.
+The model moves neither code over -40 to 85 C at any of the three sign-off processes, so the codes
+found at production test hold while the die warms up.
+
+The received level cannot find the C_ex code. For a fixed available tone the loop current at the
+input hardly changes from code to code, because the input Q is about 3, while Ct grows by about 8%
+a code. The gate voltage and the output therefore fall from code 0 to code 7 at every corner, and
+the highest level is always at code 0, whose worst S11 in the band is far above the -10 dB limit.
+A detector of the received level, on chip or in the receiver, would walk the C_ex code down to 0
+for the same reason, so a search at power-up by received level is not offered.
+
+RECEIVED_TABLE
 
 The sign-off benches run the same search on the transistors over all codes
 (``benches/trim_search.inc``): the eight C_ex codes on the worst S11 in the band, then the four
-tank codes on the gain. A search at power-up by an on-chip detector is a possible later option.
-The IP contains no logic for it, so it has no logic testbench and no OpenROAD flow.
+tank codes on the gain. A bench given a held code (``--at cex_code=N`` or ``--at tank_code=N``)
+runs at that code and skips its search. The IP contains no logic, so it has no logic testbench
+and no OpenROAD flow.
 
 Model and its accuracy
 ----------------------

@@ -194,3 +194,44 @@ The planted fault swaps the width and length of the gate feed to inp, which leav
 read 3.50, 4.36 and 2.64 dB at tt, ss_hot and ff_cold, so the fault check failed. A one-off
 ``sp`` run of the same copy read S11 -7.7, -8.6 and -6.9 dB, so the fault is now aimed at the
 S11 row.
+
+Start-up device that latched a second state
+-------------------------------------------
+
+The first vcas branch had its start-up device from the mirror's gate (pbias) to vraw, with its
+gate on iref, so that it conducted only while vraw sat under iref. ``tran`` at tt
+(``--schematic``, 2026-12-24) read iref at 1.78 V, gain 10.6 dB and M1 0.31 V under Vdsat. With
+the sign-off's ``ngbehavior=hsa`` the operating point came out with iref at 4.6 V and vcas at
+0.83 V: the start-up device held vraw at pbias, so vcas stayed too low for the replica's cascode
+to sink the reference, and iref stayed high enough to keep the start-up device on. Run without
+that option, the same deck found the biased state, so the fault hid behind the solver's path. The
+start-up device now pulls pbias to vss, and an inverter that senses vcas turns it off.
+
+Slow start-up with a low inverter threshold
+-------------------------------------------
+
+With the inverter sensing vraw and a threshold near 0.5 V, the ``startup`` deck at tt showed the
+start-up device turn off at vraw of about 0.5 V, where the loop does not yet hold itself up. vcas
+crept from 0.54 to 0.72 V over 1.5 us while the ideal reference lifted iref to 7 V and the gates
+to 5 V, and the core current was 262% high at 3 us. The inverter now senses the filtered vcas with
+a threshold near 1 V, the start-up device is 2 um wide, and the cascode gate filter is about
+3 kohm in place of 28 kohm. iref now settles at 0.97 V within 300 ns.
+
+Start-up window against the board's DC block
+--------------------------------------------
+
+With the bias settled within 300 ns, the ``startup`` deck at tt still read the core current 26%
+low at 3 us and 62% low with the reference 1 us late. The gates charge the board's 10 pF DC blocks
+through the 100 kohm gate feeds, a time constant of about 1 us that no bias circuit can shorten
+without lowering the feeds, which the noise budget sets at 50 kohm or more. Each run is therefore
+12 us long, and the deck prints the time at which the core current comes within 3% (5.4 us after
+the reference at tt).
+
+Input device headroom at a crossing with the new vcas branch
+------------------------------------------------------------
+
+With the level-shift resistor at 6.8 um, ``signoff sim crossings/lna.toml tran`` at ss_hot_rc_low
+(ss, 85 C, 1.62 V, low resistors and MIM) read M1 at 0.147 V over Vdsat, under the 0.15 V row,
+while the vcas source at ss_hot kept 0.068 V over its own Vdsat. Both figures move with vcas in
+opposite directions, the first with the low resistor corner and the second with the high one. At
+7.0 um the crossing reads 0.156 V and ss_hot's source margin 0.057 V.
