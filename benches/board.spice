@@ -37,12 +37,17 @@ Rtank0 tank0_drv tank0 1k
 Rtank1 tank1_drv tank1 1k
 
 * code drivers
-.param cex_code=4 tank_code=2
-.param cex_b0={cex_code-2*floor(cex_code/2)}
-.param cex_b1={floor(cex_code/2)-2*floor(cex_code/4)}
-.param cex_b2={floor(cex_code/4)-2*floor(cex_code/8)}
-.param tank_b0={tank_code-2*floor(tank_code/2)}
-.param tank_b1={floor(tank_code/2)-2*floor(tank_code/4)}
+* A code of -1 asks benches/trim_search.inc to search for it. A held code from signoff's --at
+* overrides these defaults, because ngspice keeps the last .param of a name. A deck that runs
+* no search drives C_ex code 4 and tank code 2 in their place.
+.param cex_code=-1 tank_code=-1
+.param cex_drive={cex_code < 0 ? 4 : cex_code}
+.param tank_drive={tank_code < 0 ? 2 : tank_code}
+.param cex_b0={cex_drive-2*floor(cex_drive/2)}
+.param cex_b1={floor(cex_drive/2)-2*floor(cex_drive/4)}
+.param cex_b2={floor(cex_drive/4)-2*floor(cex_drive/8)}
+.param tank_b0={tank_drive-2*floor(tank_drive/2)}
+.param tank_b1={floor(tank_drive/2)-2*floor(tank_drive/4)}
 Vcex0 cex0_drv vss {vdd*cex_b0}
 Vcex1 cex1_drv vss {vdd*cex_b1}
 Vcex2 cex2_drv vss {vdd*cex_b2}

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NGSPICE_TIMEOUT_S = 600
 CODE_LINE = re.compile(r"^(cex_code|tank_code|cex_code_at_end) = (-?\d+)\s*$", re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b.*$", re.MULTILINE)
+HELD_CODES = ("cex_code", "tank_code")
+HELD_PARAM = re.compile(r"^\s*\.param\b.*?\b(cex_code|tank_code)\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
 class TrimError(RuntimeError):
@@ -34,11 +36,22 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise TrimError(f"{name} names no file: {os.environ[name]}")
+    refuse_held_codes(Path(os.environ["SIGNOFF_HEADER"]))
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except ValueError:
         raise TrimError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
     return Path(os.environ["SIGNOFF_DIR"]), temperature
+
+
+def refuse_held_codes(header):
+    """Stop on a code held with --at, because this bench compares the model's codes with the search's."""
+    held = [f"{name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in HELD_CODES
+            if os.environ.get(f"SIGNOFF_{name.upper()}")]
+    held += [f"{name}={value}" for name, value in HELD_PARAM.findall(header.read_text())]
+    if held:
+        raise TrimError(f"held {', '.join(dict.fromkeys(held))}: the trim bench compares the model's"
+                        " codes with the code search, so it runs with no held code")
 
 
 def write_deck(path, title, includes, lines=()):

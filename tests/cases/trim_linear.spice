@@ -1,0 +1,32 @@
+* poplna trim search on the linear stand-ins
+* The test places the corner's header before this deck and any held code again after it, as
+* signoff does. After the search the deck prints the codes that its pins drive.
+.include model_linear_cells.spice
+.include ../../cells/ind_q.spice
+.include ../../cells/lna.spice
+.include ../../benches/board.spice
+
+* supply, reference and differential drive
+Vsupply vsup 0 {vdd}
+Vrefsup vref 0 {vdd}
+Iref vref iref {iref_scale*125u}
+Vdrv_p drv_p 0 dc 0 ac 0.5
+Vdrv_n drv_n 0 dc 0 ac 0.5 180
+Rsrc_p drv_p src_p 50
+Rsrc_n drv_n src_n 50
+
+Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna
+Xmixer outp outn vss mixer_load
+
+.include ../../benches/trim_search.inc
+
+.control
+set num_threads=1
+
+* codes on the pins
+op
+let driven_cex = (v(cex0_drv, vss) + 2*v(cex1_drv, vss) + 4*v(cex2_drv, vss)) / v(vsup)
+let driven_tank = (v(tank0_drv, vss) + 2*v(tank1_drv, vss)) / v(vsup)
+echo "driven_cex_code = $&driven_cex"
+echo "driven_tank_code = $&driven_tank"
+.endc
