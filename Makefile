@@ -8,13 +8,19 @@ BENCHES := sp noise stab tran stress p1db trim
 LAYOUTS := lna_core lna_cex_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Put the environment's python3 first, because the bench scripts call python3
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-
-.PHONY: check test signoff sim layout sizing crossings datasheet clean
+.PHONY: check test signoff sim layout sizing crossings datasheet received pdk clean
 
 # Python tests, then every sign-off configuration on the drawn blocks
-check: test signoff
+check: pdk test signoff
+
+# Stop before any tool runs when PDK_ROOT does not hold the kit, because Magic and signoff
+# would fail deep inside without naming it
+pdk:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "make: PDK_ROOT is not set; set it to the folder that holds sky130A" >&2; exit 1; \
+	elif [ ! -d "$(PDK_ROOT)/sky130A" ]; then \
+	  echo "make: PDK_ROOT is $(PDK_ROOT), which holds no sky130A" >&2; exit 1; \
+	fi
 
 # Make the Python environment from requirements.txt when it is missing or older
 $(VENV)/ready: requirements.txt
@@ -28,7 +34,7 @@ test: $(VENV)/ready
 
 # Draw each block from its Magic script into build/layout
 # Always rebuilt, because a planted layout fault patches a script in a copy of the tree.
-layout:
+layout: pdk
 	@mkdir -p build/layout
 	@set -e; for cell in $(LAYOUTS); do \
 	  echo "== layout $$cell"; \
@@ -41,7 +47,7 @@ layout:
 	done
 
 # Run each configuration whole, check its corner coverage and print what is still open
-signoff: $(VENV)/ready layout
+signoff: pdk $(VENV)/ready layout
 	@set -e; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
@@ -52,20 +58,24 @@ signoff: $(VENV)/ready layout
 	@cat signoff/pending
 
 # The amplifier at tt: S11, gain, NF, mu, stress, P1dB, power and the trimmed codes
-sim: $(VENV)/ready layout
+sim: pdk $(VENV)/ready layout
 	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
 
 sizing: $(VENV)/ready
 	$(PYTHON) -m lna.sizing
 
 # Sign-off benches at the crossings of the specification's ranges, written to doc/crossings.rst
-crossings: $(VENV)/ready layout
+crossings: pdk $(VENV)/ready layout
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) -m lna.crossings
 
 # Datasheet plots from the last sign-off run of the amplifier and its model
-datasheet: $(VENV)/ready layout
+datasheet: pdk $(VENV)/ready layout
 	$(PYTHON) -m lna.datasheet build/signoff/lna doc
 	$(PYTHON) -m lna.layout_png $(LAYOUTS)
+
+# Received level and worst in-band S11 at every C_ex code, written to doc/received_level.rst
+received: pdk $(VENV)/ready layout
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) -m lna.received
 
 clean:
 	rm -rf build

@@ -29,8 +29,10 @@ let iin_p = -i(vdrv_p)
 let iin_n = -i(vdrv_n)
 let vout_p = v(outp)
 let vout_n = v(outn)
+let vopen_p = v(drv_p)
+let vopen_n = v(drv_n)
 set wr_singlescale
 set wr_vecnames
-wrdata sp_band.txt vin_p vin_n iin_p iin_n vout_p vout_n
+wrdata sp_band.txt vin_p vin_n iin_p iin_n vout_p vout_n vopen_p vopen_n
 .endc
 .end

@@ -22,6 +22,16 @@ P1DB_WINDOW_S = 10e-9
 P1DB_CHECK_DBM = -22
 P1DB_FILE = re.compile(r"p1db_(-?\d+(?:\.\d+)?)dbm\.txt")
 
+# The p1db deck as signoff ran it, for its levels and the length of each transient
+RUN_DECK = "run.sp"
+P1DB_SWEEP = re.compile(r"^\s*foreach\s+level\s+(.+?)\s*$", re.MULTILINE | re.IGNORECASE)
+P1DB_TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+
+# Band of the sp table and the open-circuit drive of its source
+BAND_HZ = (2.40e9, 2.48e9)
+
 # Allow for the digits that wrdata keeps
 TOLERANCE = 1e-6
 
@@ -44,9 +54,25 @@ def at_frequency(frequency, values, target):
     return values[index]
 
 
-def sp(folder):
-    data = measure.read_wrdata(folder / "sp_band.txt")
+def check_band(path, frequency):
+    """The table must rise strictly and cover the whole band."""
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError(f"{path}: frequency must rise strictly through the sweep")
+    low, high = BAND_HZ
+    if frequency[0] > low * (1 + TOLERANCE) or frequency[-1] < high * (1 - TOLERANCE):
+        raise measure.MeasurementError(
+            f"{path} covers {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz,"
+            f" not the band's {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
+
+
+def sp(folder, received=False):
+    """S11 over the band and gain at F0; with received, the level against the source's
+    open-circuit voltage too, from the drive columns vopen_p and vopen_n that the sp deck
+    writes and the trim bench's deck does not."""
+    path = folder / "sp_band.txt"
+    data = measure.read_wrdata(path)
     frequency = data["frequency"]
+    check_band(path, frequency)
 
     # Differential input impedance and S11 across the band
     vin = data["vin_p"] - data["vin_n"]
@@ -58,7 +84,15 @@ def sp(folder):
     # Voltage gain from the matched port into the mixer load
     vout = data["vout_p"] - data["vout_n"]
     gain = measure.magnitude_db(at_frequency(frequency, vout / vin, F0))
-    return {"s11_band_db": s11_worst, "s11_worst_ghz": s11_ghz, "gain_db": float(gain)}
+    results = {"s11_band_db": s11_worst, "s11_worst_ghz": s11_ghz, "gain_db": float(gain)}
+
+    # Output against the source's open-circuit voltage
+    if received:
+        drive = measure.read_wrdata(path, ["vopen_p", "vopen_n"])
+        vopen = at_frequency(frequency, drive["vopen_p"] - drive["vopen_n"], F0)
+        results["received_db"] = float(measure.magnitude_db(at_frequency(frequency, vout, F0) / vopen))
+        progress(f"open-circuit drive {abs(vopen):.4g} V differential at {F0 / 1e9:g} GHz")
+    return results
 
 
 def noise(folder):
@@ -181,8 +215,39 @@ def p1db_levels(folder):
     return sorted(levels.items())
 
 
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise measure.MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def p1db_deck(folder):
+    """The levels that the deck sweeps and the stop time of each transient, from the deck that ran."""
+    path = folder / RUN_DECK
+    if not path.is_file():
+        raise FileNotFoundError(f"no {RUN_DECK} in {folder}, which names the levels of the sweep")
+    text = path.read_text()
+    sweeps = P1DB_SWEEP.findall(text)
+    stops = {spice_number(stop) for _, stop in P1DB_TRAN.findall(text)}
+    if len(sweeps) != 1:
+        raise measure.MeasurementError(f"{path} holds {len(sweeps)} 'foreach level' lines, not one")
+    if len(stops) != 1:
+        raise measure.MeasurementError(f"{path} holds transients of {len(stops)} lengths, not one")
+    return sorted(spice_number(level) for level in sweeps[0].split()), stops.pop()
+
+
 def p1db(folder):
     levels = p1db_levels(folder)
+    expected, stop = p1db_deck(folder)
+    found = [dbm for dbm, _ in levels]
+    missing = [level for level in expected if level not in found]
+    extra = [level for level in found if level not in expected]
+    if missing or extra:
+        raise measure.MeasurementError(
+            f"the deck sweeps {len(expected)} levels; {folder} lacks "
+            f"{', '.join(f'{level:g}' for level in missing) or 'none'} dBm and has "
+            f"{', '.join(f'{level:g}' for level in extra) or 'no'} other levels")
     progress(f"{len(levels)} levels from {levels[0][0]:g} to {levels[-1][0]:g} dBm")
     gains = []
     side_peak = None
@@ -190,7 +255,10 @@ def p1db(folder):
         data = measure.read_wrdata(path, ["time", "vsrc", "vout_p", "vout_n"])
         time = data["time"]
 
-        # Keep the last 10 ns
+        # Check the record runs to the transient's end, then keep the last 10 ns
+        if time[-1] < stop * (1 - TOLERANCE):
+            raise measure.MeasurementError(
+                f"{path} ends at {time[-1] * 1e9:.4g} ns, before the transient's {stop * 1e9:g} ns")
         if time[-1] - time[0] < P1DB_WINDOW_S:
             raise measure.MeasurementError(f"{path} is shorter than {P1DB_WINDOW_S * 1e9:g} ns")
         window = time >= time[-1] - P1DB_WINDOW_S * (1 + 1e-9)
@@ -220,7 +288,11 @@ def p1db(folder):
             "vout_side_peak_m22dbm_v": side_peak}
 
 
-BENCHES = {"sp": sp, "noise": noise, "stab": stab, "tran": tran, "p1db": p1db}
+def sp_bench(folder):
+    return sp(folder, received=True)
+
+
+BENCHES = {"sp": sp_bench, "noise": noise, "stab": stab, "tran": tran, "p1db": p1db}
 
 
 def main(arguments):

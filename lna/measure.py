@@ -246,9 +246,14 @@ def read_wrdata(path, names=None):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no wrdata file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    text = path.read_text()
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasurementError(f"{path} is empty")
+
+    # wrdata ends every line, so a file without a final newline was cut short
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path} ends inside a line, so it was cut short")
 
     # Group header columns into vectors
     header = lines[0]

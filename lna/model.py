@@ -56,7 +56,26 @@ GATE_FIT_V = 0.1
 NODE_SOURCE, NODE_BLOCK, NODE_PAD, NODE_GATE, NODE_SOURCE_PIN, NODE_OUT = range(6)
 NODE_COUNT = 6
 
-BLOCK_FILES = ("op", "core", "passive", "noise", "gate_sweep", "out_sweep")
+# Temperatures that the model may be asked at, those of the specification
+TEMPERATURE_RANGE_C = (-40.0, 85.0)
+
+# Rows and vectors after the scale of each block file, as benches/model_blocks.spice and
+# benches/model_curves.spice write them; True marks a complex vector
+AC_POINTS = 25
+GATE_SWEEP_POINTS = 61
+OUT_SWEEP_POINTS = 161
+PORTS = ("g", "s", "o")
+BANK_VECTORS = tuple(f"bank{code}_{pair}" for code in (0, 7) for pair in ("gg", "sg", "gs", "ss"))
+BLOCK_FILES = {
+    "op": (1, {name: False for name in ("temp_out", "gate_v", "out_dc")}),
+    "core": (AC_POINTS, {f"core_{drive}_{kind}{port}": True
+                         for drive in PORTS for kind in ("v", "i") for port in PORTS}),
+    "passive": (AC_POINTS, {name: True for name in
+                            (*BANK_VECTORS, "tank0_y", "tank3_y", "mixer_y", "bias_y")}),
+    "noise": (1, {"core_noise": False}),
+    "gate_sweep": (GATE_SWEEP_POINTS, {"gate_drive": False, "drain_a": False}),
+    "out_sweep": (OUT_SWEEP_POINTS, {"out_v": False, "drain_a": False}),
+}
 
 
 class ModelError(ValueError):
@@ -135,7 +154,20 @@ class Blocks:
 # Reading the block runs
 
 def _read(folder, name, index):
-    return measure.read_wrdata(Path(folder) / f"blocks_{name}_t{index}")
+    """One block file, checked against the rows and vectors that its deck writes."""
+    path = Path(folder) / f"blocks_{name}_t{index}"
+    data = measure.read_wrdata(path)
+    rows, expected = BLOCK_FILES[name]
+    found = list(data)[1:]
+    if found != list(expected):
+        raise ModelError(f"{path} holds the vectors {', '.join(found)}, not {', '.join(expected)}")
+    kinds = [vector for vector, complex_ in expected.items() if np.iscomplexobj(data[vector]) != complex_]
+    if kinds:
+        raise ModelError(f"{path} holds {', '.join(kinds)} as the wrong kind (real or complex)")
+    length = next(iter(data.values())).size
+    if length != rows:
+        raise ModelError(f"{path} holds {length} rows, not the {rows} that its deck writes")
+    return data
 
 
 def _core_admittance(frequency, data):
@@ -253,6 +285,7 @@ class Model:
         """Block figures at a temperature, by default the first block run's."""
         if temperature is None:
             return self.first
+        temperature = checked_temperature(temperature)
         weight = (temperature - self.first.temperature) / (self.second.temperature - self.first.temperature)
         return self.first.blend(self.second, weight)
 
@@ -260,14 +293,12 @@ class Model:
 
     @staticmethod
     def bank(blocks, code):
-        if not 0 <= code < CEX_CODES:
-            raise ModelError(f"C_ex code {code} is out of range")
+        code = checked_code("C_ex", code, CEX_CODES)
         return blocks.bank_code0.blend(blocks.bank_code7, code / (CEX_CODES - 1))
 
     @staticmethod
     def tank(blocks, code):
-        if not 0 <= code < TANK_CODES:
-            raise ModelError(f"tank code {code} is out of range")
+        code = checked_code("tank", code, TANK_CODES)
         return blocks.tank_code0.blend(blocks.tank_code3, code / (TANK_CODES - 1))
 
     def elements(self, blocks, frequency, cex_code, tank_code):
@@ -433,7 +464,33 @@ def minimum_frequency(frequency, s11_db):
     return float(x[1] - b / (2 * a))
 
 
+def checked_temperature(temperature):
+    """A temperature in C inside the specification's range, as a float."""
+    low, high = TEMPERATURE_RANGE_C
+    try:
+        value = float(temperature)
+    except (TypeError, ValueError):
+        raise ModelError(f"temperature {temperature!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"temperature {value} C is not a finite number")
+    if not low <= value <= high:
+        raise ModelError(f"temperature {value:g} C is outside {low:g} to {high:g} C")
+    return value
+
+
+def checked_code(name, code, count):
+    """A trim code as an int; a float equal to a whole number is taken."""
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, float, np.integer, np.floating)):
+        raise ModelError(f"{name} code {code!r} is not a number")
+    if not math.isfinite(code) or code != math.floor(code):
+        raise ModelError(f"{name} code {code} is not a whole number")
+    if not 0 <= code < count:
+        raise ModelError(f"{name} code {code:g} is outside 0 to {count - 1}")
+    return int(code)
+
+
 def nominal_other_temperature(temperature):
     """The second block temperature: the end of -40 to 85 C farther from the corner's."""
+    temperature = checked_temperature(temperature)
     return -40.0 if abs(temperature + 40) > abs(temperature - 85) else 85.0
 

@@ -1,5 +1,6 @@
 """PCSNIM input sizing."""
 
+import argparse
 import math
 from dataclasses import dataclass, fields
 
@@ -151,8 +152,14 @@ def bare_network(inputs):
     ct = total_capacitance(inputs)
     p = inputs.cgs / ct
     c_ex = inputs.cgs * (1 / p - 1)
+    if c_ex <= 0:
+        raise ValueError(f"C_ex comes out at {c_ex * 1e15:.3g} fF: Cgs {inputs.cgs * 1e15:.3g} fF"
+                         f" leaves no room in Ct {ct * 1e15:.3g} fF (Q_in {inputs.q_in:g})")
     ls = inputs.source_resistance * ct / inputs.gm
     lg = 1 / (w0**2 * ct) - ls
+    if lg <= 0:
+        raise ValueError(f"L_G comes out at {lg * 1e9:.3g} nH: Ls {ls * 1e9:.3g} nH alone"
+                         f" resonates Ct {ct * 1e15:.3g} fF below the band (Q_in {inputs.q_in:g})")
     return Network(ct=ct, p=p, c_ex=c_ex, ls=ls, lg=lg, r_ls=0.0, r_lg=0.0, c_shunt=0.0)
 
 
@@ -164,7 +171,8 @@ def absorbed_network(inputs, include_pad=True):
     p = inputs.cgs / ct
     c_ex = ct - inputs.cgs
     if c_ex <= 0:
-        raise ValueError(f"Cgs {inputs.cgs:.3g} F leaves no room for C_ex in Ct {ct:.3g} F")
+        raise ValueError(f"C_ex comes out at {c_ex * 1e15:.3g} fF: Cgs {inputs.cgs * 1e15:.3g} fF"
+                         f" leaves no room in Ct {ct * 1e15:.3g} fF (Q_in {inputs.q_in:g})")
     c_shunt = shunt_capacitance(inputs, include_pad)
     z_shunt = 1 / (1j * w0 * c_shunt)
 
@@ -193,7 +201,8 @@ def absorbed_network(inputs, include_pad=True):
         z_gate = gate_impedance(ls)
         lg = (1 / (w0 * inputs.c_block) - z_gate.imag) / w0
         if lg <= 0:
-            raise ValueError("gate node is inductive after the shunt, L_G would be negative")
+            raise ValueError(f"L_G comes out at {lg * 1e9:.3g} nH: the gate node is inductive"
+                             f" after the shunt (Q_in {inputs.q_in:g})")
         r_lg_next = w0 * lg / inputs.q_lg
         if abs(r_lg_next - r_lg) < 1e-9 * inputs.source_resistance:
             r_lg = r_lg_next
@@ -236,7 +245,12 @@ def gate_resistance(finger_width=FINGER_WIDTH, finger_count=FINGER_COUNT, length
     return finger / finger_count
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lna.sizing",
+        description="Print the PCSNIM sizing of the input network and the C_ex bank at the"
+                    " design's inputs. It takes no options.")
+    parser.parse_args(arguments)
     inputs = Inputs()
 
     print("Sizing inputs")

@@ -178,6 +178,10 @@ def compressing_gain_db(dbm):
 
 
 def p1db_folder(tmp_path, levels, gain_db=compressing_gain_db, source_scale=1.0):
+    """Level files and the deck that names them, as signoff leaves the run folder."""
+    (tmp_path / "run.sp").write_text("* p1db\n.control\nforeach level "
+                                     + " ".join(f"{dbm:g}" for dbm in levels)
+                                     + "\n  tran 2p 15n 0 2p\nend\n.endc\n.end\n")
     time = np.arange(0, 15e-9 + 1e-15, 2e-12)
     phase = 2 * np.pi * 2.44e9 * time
     for dbm in levels:
@@ -253,3 +257,79 @@ def test_post_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert figures.main(["sp"]) == 1
     assert figures.main(["nosuchbench"]) == 2
+
+
+# Bad inputs of sp and p1db
+
+def test_sp_received_level_against_the_open_circuit_drive(tmp_path):
+    folder = sp_folder(tmp_path, 200.0, 10.0)
+    table = measure.read_wrdata(folder / "sp_band.txt")
+    ones = np.ones(table["frequency"].size, dtype=complex)
+    write_table(folder / "sp_band.txt", table | {"vopen_p": 0.5 * ones, "vopen_n": -0.5 * ones})
+
+    # The port holds 0.5 V of the 1 V open-circuit drive, so the level is the gain less 6 dB
+    results = figures.BENCHES["sp"](folder)
+    print(results)
+    assert results["gain_db"] == pytest.approx(20.0, abs=1e-9)
+    assert results["received_db"] == pytest.approx(20.0 - 20 * np.log10(2), abs=1e-6)
+    assert "received_db" not in figures.sp(folder)
+
+
+def test_sp_bench_without_the_drive_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="vopen_p"):
+        figures.BENCHES["sp"](sp_folder(tmp_path, 200.0, 10.0))
+
+
+@pytest.mark.parametrize("start, stop", [(2.44e9, 2.48e9), (2.40e9, 2.47e9)])
+def test_sp_table_short_of_the_band_fails(tmp_path, start, stop):
+    frequency = np.linspace(start, stop, 41)
+    ones = np.ones(frequency.size, dtype=complex)
+    write_table(tmp_path / "sp_band.txt", {
+        "frequency": frequency, "vin_p": ones, "vin_n": -ones, "iin_p": ones / 100,
+        "iin_n": -ones / 100, "vout_p": ones, "vout_n": -ones})
+    with pytest.raises(measure.MeasurementError, match="not the band's 2.40 to 2.48 GHz"):
+        figures.sp(tmp_path)
+
+
+DECK_LEVELS = [-40, -34, -30, -28, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6]
+
+
+def test_p1db_levels_of_the_deck():
+    deck = (ROOT / "benches/p1db.spice").read_text()
+    sweep = re.search(r"^foreach level (.*)$", deck, re.MULTILINE)
+    assert [int(level) for level in sweep.group(1).split()] == DECK_LEVELS
+    assert figures.spice_number("15n") == pytest.approx(15e-9)
+    assert figures.spice_number("2.5meg") == pytest.approx(2.5e6)
+
+
+def test_p1db_with_a_level_missing_fails(tmp_path):
+    folder = p1db_folder(tmp_path, DECK_LEVELS)
+    (folder / "p1db_-26dbm.txt").unlink()
+    with pytest.raises(measure.MeasurementError, match="lacks -26 dBm"):
+        figures.p1db(folder)
+
+
+def test_p1db_without_the_deck_fails(tmp_path):
+    folder = p1db_folder(tmp_path, DECK_LEVELS)
+    (folder / "run.sp").unlink()
+    with pytest.raises(FileNotFoundError, match="run.sp"):
+        figures.p1db(folder)
+
+
+def test_p1db_file_cut_at_a_line_fails(tmp_path):
+    folder = p1db_folder(tmp_path, DECK_LEVELS)
+    path = folder / "p1db_-6dbm.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:6000]) + "\n")
+    with pytest.raises(measure.MeasurementError, match="before the transient's 15 ns"):
+        figures.p1db(folder)
+
+
+def test_p1db_file_cut_inside_a_number_fails(tmp_path):
+    folder = p1db_folder(tmp_path, DECK_LEVELS)
+    path = folder / "p1db_-6dbm.txt"
+    text = path.read_text()
+    path.write_text(text[:-8])
+    print(repr(path.read_text()[-40:]))
+    with pytest.raises(measure.MeasurementError, match="ends inside a line"):
+        figures.p1db(folder)

@@ -248,3 +248,94 @@ def test_ngspice_error_fails(tmp_path):
     trim.write_deck(deck, "broken", [], ["R1 a 0 1k", ".control", "let x = v(nonexistent)", ".endc"])
     with pytest.raises(trim.TrimError, match="error"):
         trim.run_ngspice(tmp_path, deck, [])
+
+
+@pytest.mark.parametrize("temperature, message", [
+    (150.0, "150 C is outside -40 to 85 C"),
+    (-300.0, "-300 C is outside -40 to 85 C"),
+    (math.nan, "not a finite number"),
+    ("warm", "not a number"),
+])
+def test_temperature_outside_the_range_fails(linear, temperature, message):
+    _, fitted = linear
+    progress(f"model at {temperature!r}")
+    for ask in (lambda: fitted.predict_codes(temperature), lambda: fitted.nf_db(3, 2, temperature),
+                lambda: model.nominal_other_temperature(temperature)):
+        with pytest.raises(model.ModelError, match=message):
+            ask()
+
+
+def test_temperature_at_the_ends_of_the_range_is_taken(linear):
+    _, fitted = linear
+    for temperature in (-40, 85.0):
+        assert math.isfinite(fitted.nf_db(3, 2, temperature))
+
+
+@pytest.mark.parametrize("cex, tank, message", [
+    (3.5, 2, "C_ex code 3.5 is not a whole number"),
+    (8, 2, "C_ex code 8 is outside 0 to 7"),
+    (-1, 2, "C_ex code -1 is outside 0 to 7"),
+    (3, 4, "tank code 4 is outside 0 to 3"),
+    (3, 1.5, "tank code 1.5 is not a whole number"),
+    (math.nan, 2, "C_ex code nan is not a whole number"),
+    ("3", 2, "C_ex code '3' is not a number"),
+])
+def test_code_that_is_not_whole_or_out_of_range_fails(linear, cex, tank, message):
+    _, fitted = linear
+    progress(f"model at codes {cex!r} and {tank!r}")
+    for ask in (lambda: fitted.gain_db(cex, tank), lambda: fitted.s11_db([2.44e9], cex, tank),
+                lambda: fitted.nf_db(cex, tank), lambda: fitted.compression_dbm(cex, tank)):
+        with pytest.raises(model.ModelError, match=re.escape(message)):
+            ask()
+
+
+def test_whole_float_code_is_taken(linear):
+    _, fitted = linear
+    assert fitted.gain_db(3.0, 2.0) == fitted.gain_db(3, 2)
+    assert fitted.gain_db(np.int64(3), np.float64(2)) == fitted.gain_db(3, 2)
+
+
+@pytest.mark.parametrize("name", list(model.BLOCK_FILES))
+def test_block_file_cut_at_a_line_fails(linear, tmp_path, name):
+    folder, _ = linear
+    for path in folder.glob("blocks_*"):
+        shutil.copy(path, tmp_path)
+    path = tmp_path / f"blocks_{name}_t1"
+    lines = path.read_text().splitlines()
+    rows = model.BLOCK_FILES[name][0]
+    cut = lines[:-1] if rows > 1 else lines[:1]
+    path.write_text("\n".join(cut) + "\n")
+    progress(f"{path.name} cut from {len(lines) - 1} to {len(cut) - 1} rows")
+    with pytest.raises((model.ModelError, measure.MeasurementError), match=path.name):
+        model.Model.from_folder(tmp_path)
+
+
+def test_block_file_short_of_a_column_fails(linear, tmp_path):
+    folder, _ = linear
+    for path in folder.glob("blocks_*"):
+        shutil.copy(path, tmp_path)
+    path = tmp_path / "blocks_gate_sweep_t0"
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="gate_drive, drain_a"):
+        model.Model.from_folder(tmp_path)
+
+    shutil.copy(folder / "blocks_gate_sweep_t0", tmp_path)
+    path = tmp_path / "blocks_passive_t0"
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="bias_y as the wrong kind"):
+        model.Model.from_folder(tmp_path)
+
+
+def test_block_shapes_equal_the_decks():
+    blocks = (ROOT / "benches/model_blocks.spice").read_text()
+    curves = (ROOT / "benches/model_curves.spice").read_text()
+    assert re.search(rf"^\s*ac lin {model.AC_POINTS} ", blocks, re.MULTILINE)
+    assert re.search(r"^\s*dc v\.xcore_dc\.vsweep_p -0\.15 0\.15 0\.005$", curves, re.MULTILINE)
+    assert model.GATE_SWEEP_POINTS == round(0.3 / 0.005) + 1
+    assert re.search(r"^\s*dc v\.xcore_dc\.vout_p 0\.1 1\.7 0\.01$", curves, re.MULTILINE)
+    assert model.OUT_SWEEP_POINTS == round(1.6 / 0.01) + 1
+    for name, (_, vectors) in model.BLOCK_FILES.items():
+        written = re.search(rf"^\s*wrdata blocks_{name}_t\$&index (.*)$", blocks + curves, re.MULTILINE)
+        assert written and written.group(1).split() == list(vectors), name

@@ -2,6 +2,9 @@
 
 import dataclasses
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -192,3 +195,29 @@ def test_gate_resistance_known_answer():
 def test_gate_resistance_rejects_bad_input(name):
     with pytest.raises(ValueError, match=name):
         sizing.gate_resistance(**{name: 0})
+
+
+@pytest.mark.parametrize("network", [sizing.bare_network, sizing.absorbed_network])
+def test_negative_c_ex_rejected(network):
+    with pytest.raises(ValueError, match=r"C_ex comes out at -32\.3 fF"):
+        network(sizing.Inputs(q_in=100))
+
+
+def test_negative_lg_rejected():
+    with pytest.raises(ValueError, match="L_G comes out at -"):
+        sizing.bare_network(sizing.Inputs(q_in=0.05))
+
+
+def test_command_rejects_unknown_flags():
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run([sys.executable, "-m", "lna.sizing", "--q-in", "100"], cwd=root,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    assert done.returncode == 2 and "unrecognized arguments: --q-in 100" in done.stderr
+    assert not done.stdout
+    helped = subprocess.run([sys.executable, "-m", "lna.sizing", "--help"], cwd=root,
+                            capture_output=True, text=True, timeout=60)
+    assert helped.returncode == 0 and "usage: python3 -m lna.sizing" in helped.stdout
+    plain = subprocess.run([sys.executable, "-m", "lna.sizing"], cwd=root, capture_output=True,
+                           text=True, timeout=60)
+    assert plain.returncode == 0 and "C_ex bank per side" in plain.stdout
