@@ -95,7 +95,30 @@ def sp(folder, received=False):
     return results
 
 
-def noise(folder):
+def nonfinite_noise_terms(path):
+    """The noise terms of a raw file that are not finite, each with its device.
+
+    A device's term is onoise_NAME (resistors, with _thermal and _1overf parts) or onoise.NAME
+    (MOS, with .id, .rg and other parts); the totals onoise_spectrum and inoise_spectrum are
+    not terms.
+    """
+    vectors = measure.read_raw_ascii(path)
+    terms = [name for name in vectors if name.lower().startswith("onoise") and name.lower() != "onoise_spectrum"]
+    if not terms:
+        raise measure.MeasurementError(f"{path} holds no onoise term")
+    found = {}
+    for name in terms:
+        if np.all(np.isfinite(vectors[name])):
+            continue
+        owners = [other for other in terms if name.startswith(other) and name[len(other):len(other) + 1] in ("_", ".")]
+        device = max(owners, key=len) if owners else name
+        found[name] = device.removeprefix("onoise").lstrip("_.")
+    return found
+
+
+def noise(folder, terms=False):
+    """NF at F0; with terms, the count of noise terms that are not finite too, from the
+    noise_terms.raw that the noise deck writes and the trim bench's deck does not."""
     data = measure.read_wrdata(folder / "noise_spot.txt")
     temperature = float(data["temp_c"][0]) + 273.15
 
@@ -105,9 +128,21 @@ def noise(folder):
     gate_induced = data["ig_p"] ** 2 + data["ig_n"] ** 2
     nf = measure.noise_figure_db(total, source, temperature)
     progress(f"source at {temperature:.2f} K referred to 290 K")
-    return {"nf_db": float(nf[0]),
-            "nf_gate_induced_share_pct": float(100 * gate_induced[0] / total[0]),
-            "noise_sim_temp_k": temperature}
+    results = {"nf_db": float(nf[0]),
+               "nf_gate_induced_share_pct": float(100 * gate_induced[0] / total[0]),
+               "noise_sim_temp_k": temperature}
+
+    # Count the terms that .noise left out of its total
+    if terms:
+        nonfinite = nonfinite_noise_terms(folder / "noise_terms.raw")
+        devices = sorted(set(nonfinite.values()))
+        if nonfinite:
+            progress(f"{len(nonfinite)} noise terms are not finite and left out of the total,"
+                     f" of {len(devices)} devices: {', '.join(devices)}")
+        else:
+            progress("every noise term is finite")
+        results["noise_nonfinite_terms"] = len(nonfinite)
+    return results
 
 
 def tran(folder):
@@ -292,7 +327,11 @@ def sp_bench(folder):
     return sp(folder, received=True)
 
 
-BENCHES = {"sp": sp_bench, "noise": noise, "stab": stab, "tran": tran, "p1db": p1db}
+def noise_bench(folder):
+    return noise(folder, terms=True)
+
+
+BENCHES = {"sp": sp_bench, "noise": noise_bench, "stab": stab, "tran": tran, "p1db": p1db}
 
 
 def main(arguments):

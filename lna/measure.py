@@ -3,6 +3,7 @@
 Mixed-mode conversion uses scikit-rf (Network.se2gmm); everything else is numpy.
 """
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -328,3 +329,47 @@ def read_sparameters(path, ports):
     frequency = vectors[scale]
     s = np.stack([picked[name] for name in names], axis=-1).reshape(-1, ports, ports)
     return frequency, s
+
+
+# ngspice ascii raw files
+
+def read_raw_ascii(path):
+    """Read a real plot that ngspice wrote with filetype=ascii.
+
+    Returns a dict of arrays in the file's order, the scale first. Values that are
+    not finite are kept, so that the caller can count them.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no raw file {path}")
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path} ends inside a line, so it was cut short")
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise MeasurementError(f"{path} has no Values: section")
+
+    # Read the header
+    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points): *(.*)$", head, re.MULTILINE))
+    if fields.get("Flags", "").split() != ["real"]:
+        raise MeasurementError(f"{path} is not a real plot (flags {fields.get('Flags')!r})")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path} gives no count of variables and points") from None
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", head, re.MULTILINE)
+    if [int(index) for index, _ in names] != list(range(count)):
+        raise MeasurementError(f"{path} lists {len(names)} variables, not {count} in order")
+
+    # Read the values, each point led by its index
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise MeasurementError(f"{path} holds {len(tokens)} numbers, not the {points * (count + 1)}"
+                               f" of {points} points of {count} variables")
+    try:
+        table = np.array([float(token) for token in tokens]).reshape(points, count + 1)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a non-numeric entry") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasurementError(f"{path} numbers its points out of order")
+    return {name: table[:, column + 1].copy() for column, (_, name) in enumerate(names)}

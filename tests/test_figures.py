@@ -1,6 +1,7 @@
 """Bench figures from synthetic run folders with known answers."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -333,3 +334,74 @@ def test_p1db_file_cut_inside_a_number_fails(tmp_path):
     print(repr(path.read_text()[-40:]))
     with pytest.raises(measure.MeasurementError, match="ends inside a line"):
         figures.p1db(folder)
+
+
+# Noise terms that are not finite
+
+def write_raw(path, vectors):
+    """Write one point of a real plot as ngspice writes it with filetype=ascii."""
+    names = ["frequency", *vectors]
+    values = [2.44e9, *vectors.values()]
+    lines = ["Title: * noise", "Date: today", "Command: ngspice-45", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+NOISE_TERMS = {
+    "inoise_spectrum": 1e-9, "onoise_spectrum": 2e-9,
+    "onoise_rsrc_p": 1e-9, "onoise_rsrc_p_thermal": 1e-9, "onoise_rsrc_p_1overf": 0.0,
+    "onoise.m.xlna.xcex_p.x36.msky130_fd_pr__nfet_01v8": 1e-10,
+    "onoise.m.xlna.xcex_p.x36.msky130_fd_pr__nfet_01v8.id": 1e-10,
+    "onoise.m.xlna.xcex_p.x36.msky130_fd_pr__nfet_01v8.rg": 0.0,
+    "onoise.m.xlna.xcex_n.x36.msky130_fd_pr__nfet_01v8": 1e-10,
+    "onoise.m.xlna.xcex_n.x36.msky130_fd_pr__nfet_01v8.id": 1e-10,
+}
+
+
+def test_noise_terms_all_finite(tmp_path, capsys):
+    write_raw(tmp_path / "noise_terms.raw", NOISE_TERMS)
+    results = figures.BENCHES["noise"](noise_folder(tmp_path, 16.85))
+    assert results["noise_nonfinite_terms"] == 0
+    assert "every noise term is finite" in capsys.readouterr().err
+
+
+def test_noise_terms_not_finite_are_counted_and_named(tmp_path, capsys):
+    terms = NOISE_TERMS | {"onoise.m.xlna.xcex_p.x36.msky130_fd_pr__nfet_01v8.id": np.nan,
+                           "onoise.m.xlna.xcex_n.x36.msky130_fd_pr__nfet_01v8.id": np.nan,
+                           "onoise_rsrc_p_thermal": np.inf}
+    write_raw(tmp_path / "noise_terms.raw", terms)
+    results = figures.BENCHES["noise"](noise_folder(tmp_path, -40.0))
+    printed = capsys.readouterr().err
+    print(printed)
+    assert results["noise_nonfinite_terms"] == 3
+    assert ("3 noise terms are not finite and left out of the total, of 3 devices:"
+            " m.xlna.xcex_n.x36.msky130_fd_pr__nfet_01v8, m.xlna.xcex_p.x36.msky130_fd_pr__nfet_01v8,"
+            " rsrc_p") in printed
+    assert results["nf_db"] == pytest.approx(figures.noise(tmp_path)["nf_db"])
+
+
+def test_noise_terms_missing_or_cut_fail(tmp_path):
+    folder = noise_folder(tmp_path, 27.0)
+    with pytest.raises(FileNotFoundError, match="noise_terms.raw"):
+        figures.BENCHES["noise"](folder)
+    write_raw(folder / "noise_terms.raw", NOISE_TERMS)
+    text = (folder / "noise_terms.raw").read_text()
+    (folder / "noise_terms.raw").write_text(text.rstrip("\n")[:-6])
+    with pytest.raises(measure.MeasurementError, match="cut short"):
+        figures.BENCHES["noise"](folder)
+    (folder / "noise_terms.raw").write_text(text.rstrip("\n").rsplit("\n", 1)[0] + "\n")
+    with pytest.raises(measure.MeasurementError, match="numbers, not the"):
+        figures.BENCHES["noise"](folder)
+
+
+def test_noise_terms_of_an_ngspice_run(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider noise\nV1 a 0 dc 0 ac 1\nR1 a b 1k\nR2 b 0 1k\n.control\nset num_threads=1\n"
+                    "noise v(b) V1 lin 1 2.44g 2.44g 1\nset filetype=ascii\nwrite noise_terms.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    vectors = measure.read_raw_ascii(tmp_path / "noise_terms.raw")
+    print(sorted(vectors))
+    assert {"onoise_r1", "onoise_r2", "onoise_spectrum"} <= set(vectors)
+    assert figures.nonfinite_noise_terms(tmp_path / "noise_terms.raw") == {}
