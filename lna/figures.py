@@ -29,7 +29,7 @@ P1DB_TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
-# Band of the sp table and the open-circuit drive of its source
+# Band that the sp table must cover
 BAND_HZ = (2.40e9, 2.48e9)
 
 # Allow for the digits that wrdata keeps

@@ -40,7 +40,7 @@ CEX_ORDER = (3, 4, 2, 5, 1, 6, 0, 7)
 TANK_ORDER = (1, 2, 0, 3)
 BAND_HZ = np.linspace(2.40e9, 2.48e9, 17)
 
-# The search tries the C_ex codes with the board's default tank code
+# The search tries the C_ex codes at tank code 2 unless the tank code is held
 SEARCH_TANK_CODE = 2
 
 # S11 minimum search

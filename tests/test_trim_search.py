@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from lna import model
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DECK = CASES / "trim_linear.spice"
@@ -119,3 +121,10 @@ def test_trim_bench_refuses_a_held_code(tmp_path, header_lines, extra, named):
     assert result.returncode == 1
     assert f"held {named}" in result.stderr and not result.stdout
     assert not list(tmp_path.glob("*.log")), "no simulation may start"
+
+
+def test_model_searches_as_the_deck_does():
+    search = (ROOT / "benches/trim_search.inc").read_text()
+    assert re.search(rf"^\s*alterparam tank_code = {model.SEARCH_TANK_CODE}$", search, re.MULTILINE)
+    orders = re.findall(r"^\s*foreach code (.*)$", search, re.MULTILINE)
+    assert orders == [" ".join(map(str, model.CEX_ORDER)), " ".join(map(str, model.TANK_ORDER))]
