@@ -63,6 +63,11 @@ op
 let sim_temp_c = v(temp_c)
 set sim_temp = "$&sim_temp_c"
 noise v(outp, outn) vdrv_p lin 1 2.44g 2.44g 1
+
+* every device's term, because .noise leaves a term that is not finite out of its total
+set filetype=ascii
+write noise_terms.raw
+
 let total = onoise_spectrum
 let source_p = onoise_rsrc_p
 let source_n = onoise_rsrc_n

@@ -117,8 +117,8 @@ def nonfinite_noise_terms(path):
 
 
 def noise(folder, terms=False):
-    """NF at F0; with terms, the count of noise terms that are not finite too, from the
-    noise_terms.raw that the noise deck writes and the trim bench's deck does not."""
+    """NF at F0; with terms, also the count of noise terms that are not finite, from the
+    noise_terms.raw that the noise deck and the trim bench's deck write."""
     data = measure.read_wrdata(folder / "noise_spot.txt")
     temperature = float(data["temp_c"][0]) + 273.15
 

@@ -104,7 +104,8 @@ def simulate_amplifier(folder, header, netlist):
                                            ROOT / "cells/lna.spice", ROOT / "benches/board.spice",
                                            ROOT / "benches/mixer_load.spice",
                                            ROOT / "benches/trim_amplifier.spice"])
-    outputs = [f"trim_s11_code{code}" for code in range(CEX_CODES)] + ["sp_band.txt", "noise_spot.txt"]
+    outputs = [f"trim_s11_code{code}" for code in range(CEX_CODES)] + ["sp_band.txt", "noise_spot.txt",
+                                                                        "noise_terms.raw"]
     text = run_ngspice(folder, deck, outputs)
     codes = {}
     for name, value in CODE_LINE.findall(text):
@@ -147,7 +148,7 @@ def trim(folder, temperature):
 
     # Gain and noise at the best codes
     band = figures.sp(folder)
-    noise = figures.noise(folder)
+    noise = figures.noise(folder, terms=True)
     best_cex, best_tank = codes["cex_code"], codes["tank_code"]
     model_gain = model.gain_db(best_cex, best_tank, temperature)
     model_nf = model.nf_db(best_cex, best_tank, temperature)
@@ -179,6 +180,7 @@ def trim(folder, temperature):
         "transistor_gain_db": band["gain_db"],
         "model_nf_db": model_nf,
         "transistor_nf_db": noise["nf_db"],
+        "transistor_noise_nonfinite_terms": noise["noise_nonfinite_terms"],
         "model_ip1db_dbm": model_p1db,
         "model_fit_error_ms": 1e3 * blocks.fit_error,
     }
