@@ -24,7 +24,7 @@ Cw_gate_p inp vss 5f
 Cw_gate_n inn vss 5f
 Cw_src_p srcp vss 5f
 Cw_src_n srcn vss 5f
-* core to the tank bank and tank inductors, which are not drawn
+* routes from the core to the drawn tank bank and to the tank inductors
 Cw_out_p outp vss 10f
 Cw_out_n outn vss 10f
 * bias to the core's cascode gates

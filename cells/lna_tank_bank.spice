@@ -2,12 +2,15 @@
 .subckt lna_tank_bank outp outn tcm t0 t1 vdd vss
 
 * fixed tank capacitance, 0.77 pF across the outputs; tt trims to code 2
-XCfix outp outn sky130_fd_pr__cap_mim_m3_1 W=19.47 L=19.47
+* Two halves of opposite orientation, so each output carries one top and one bottom plate.
+XCfixp outp outn sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
+XCfixn outn outp sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
 
 * unit 1: MIM, switch, MIM, 120 fF across the outputs when on
+* Top plates on the outputs, bottom plates on the switch nodes, as in the mirrored layout
 * 120 fF steps span the MIM spread of the cap corners in three codes
 XCa1 outp a1 sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
-XCb1 b1 outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
+XCb1 outn b1 sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 * 80 um keeps the on resistance low enough for a Q above 30 against 120 fF
 XMs1 a1 t0 b1 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 XRha1 a1 h0 vss sky130_fd_pr__res_high_po W=0.35 L=20
@@ -15,12 +18,12 @@ XRhb1 b1 h0 vss sky130_fd_pr__res_high_po W=0.35 L=20
 
 * unit 2: two copies of unit 1
 XCa2a outp a2a sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
-XCb2a b2a outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
+XCb2a outn b2a sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 XMs2a a2a t1 b2a vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 XRha2a a2a h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRhb2a b2a h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XCa2b outp a2b sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
-XCb2b b2b outn sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
+XCb2b outn b2b sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 XMs2b a2b t1 b2b vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 XRha2b a2b h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRhb2b b2b h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
