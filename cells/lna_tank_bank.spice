@@ -1,8 +1,10 @@
 * poplna output tank bank
 .subckt lna_tank_bank outp outn tcm t0 t1 vdd vss
 
-* fixed tank capacitance, 0.77 pF across the outputs; tt trims to code 2
-* Two halves of opposite orientation, so each output carries one top and one bottom plate.
+* fixed tank capacitance, about 0.70 pF across the outputs
+* Sized after extraction so that tt trims to code 2. The drawn bank's plate fringes and
+* wiring bring code 0 to about 835 fF at tt. Two halves of opposite orientation, so each
+* output carries one top and one bottom plate.
 XCfixp outp outn sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
 XCfixn outn outp sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
 

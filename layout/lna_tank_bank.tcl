@@ -104,12 +104,12 @@ proc mim {name side x y {turn {}}} {
     return [place sky130_fd_pr__cap_mim_m3_1 $name $params $x $y $turn]
 }
 
-proc high_po {name length count x y {turn {}}} {
+proc high_po {name length count x y} {
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set params l $length
     dict set params nx $count
     dict set params guard 0
-    return [place sky130_fd_pr__res_high_po_0p35 $name $params $x $y $turn]
+    return [place sky130_fd_pr__res_high_po_0p35 $name $params $x $y]
 }
 
 # Give the end contact of a high_po segment as its centre height
@@ -122,7 +122,7 @@ proc head {y length end} {
 # Draw one unit: switch halves, taps, hold resistors, MIMs and their joins
 # The hold resistors' free ends face the unit's hold line, above the row (side 1) or
 # below it (side -1).
-proc unit {index bit y side} {
+proc unit {index y side} {
     global switch_finger switch_nf stripe_pitch half_pitch gate_bar_x tap_x hold_x \
         segment_pitch mim_inner_x rail_x unit_side hold_segment switch_reach
 
@@ -165,9 +165,9 @@ proc unit {index bit y side} {
     tap $tap_x $low [expr {$tap_x + 0.5}] $high
 
     # Hold resistors, two segments in series on each side
-    set rail [expr {$y + $side * $switch_reach}]
+    set edge [expr {$y + $side * $switch_reach}]
     set length [expr {$hold_segment + 4.16}]
-    set centre_y [expr {$rail - $side * $length / 2.0}]
+    set centre_y [expr {$edge - $side * $length / 2.0}]
     high_po xrha$index $hold_segment 2 [expr {-$hold_x}] $centre_y
     high_po xrhb$index $hold_segment 2 $hold_x $centre_y
     set inner [expr {$hold_x - $segment_pitch / 2.0}]
@@ -208,8 +208,9 @@ proc unit {index bit y side} {
 }
 
 # Draw one bit: inverter, hold divider and hold MIM beside its units
-# Heights run outwards from the units' centre row (side 1 above, -1 below), and the
-# inverter's gates take the unit's gate bars. Returns the code line's pin height.
+# Heights run outwards from the unit's centre (side 1 above, -1 below): the inverter at
+# 14 um, the vss bus at 15.2 to 15.7 um and the hold MIM's centre at 28.4 um. The
+# inverter's gates take the unit's gate bars. Returns the code pin's height.
 proc bit {index y side} {
     global gate_bar_x tap_x hold_side divider_length switch_reach supply_x
     set at [list apply {{y side u} {expr {$y + $side * $u}}} $y $side]
@@ -310,9 +311,9 @@ if {[catch {
     load lna_tank_bank
 
     # Units
-    set line1 [unit 1 0 $row_unit1 1]
-    set line2a [unit 2a 1 $row_unit2a -1]
-    set line2b [unit 2b 1 $row_unit2b -1]
+    unit 1 $row_unit1 1
+    set line2a [unit 2a $row_unit2a -1]
+    set line2b [unit 2b $row_unit2b -1]
 
     # Fixed MIM halves
     set fixed_width [lindex [mim xcfixp $fixed_side 0 $row_fixed_p] 0]
