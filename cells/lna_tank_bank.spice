@@ -9,8 +9,9 @@ XCfixp outp outn sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
 XCfixn outn outp sky130_fd_pr__cap_mim_m3_1 W=13.0 L=13.0
 
 * unit 1: MIM, switch, MIM, 120 fF across the outputs when on
-* Top plates on the outputs, bottom plates on the switch nodes, as in the mirrored layout
-* 120 fF steps span the MIM spread of the cap corners in three codes
+* Top plates on the outputs, bottom plates on the switch nodes, as in the mirrored layout.
+* An off unit still adds about 30 fF once drawn, so the extracted step is about 92 fF and
+* the corners span about 2.8 codes.
 XCa1 outp a1 sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 XCb1 outn b1 sky130_fd_pr__cap_mim_m3_1 W=10.8 L=10.8
 * 80 um keeps the on resistance low enough for a Q above 30 against 120 fF
