@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise stab tran stress p1db trim
+BENCHES := sp noise stab tran startup stress p1db trim
 LAYOUTS := lna_core lna_cex_bank lna_tank_bank
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: check test signoff sim layout sizing crossings datasheet received pdk clean
+.PHONY: check test signoff sim venv layout sizing crossings datasheet received pdk clean
 
 # Python tests, then every sign-off configuration on the drawn blocks
 check: pdk test signoff
@@ -28,6 +28,8 @@ $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
+
+venv: $(VENV)/ready
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
