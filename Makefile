@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise stab tran stress p1db trim
-LAYOUTS := lna_core lna_cex_bank
+LAYOUTS := lna_core lna_cex_bank lna_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Put the environment's python3 first, because the bench scripts call python3

@@ -28,7 +28,11 @@ XRls3 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRls4 nls vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * replica gate filter
-XCgate iref vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* The kit's generator draws a MIM of at most 30 x 30 um, so every MIM of this block is split
+* into equal units whose side keeps the total capacitance, perimeter term included. This one
+* is 32 x 32 um as two units.
+XCgate1 iref vss sky130_fd_pr__cap_mim_m3_1 W=22.57 L=22.57
+XCgate2 iref vss sky130_fd_pr__cap_mim_m3_1 W=22.57 L=22.57
 
 * gate feeds, 100 kohm each: series-equivalent noise well under 2 ohm at the gate
 XRgp iref gp vss sky130_fd_pr__res_high_po W=0.35 L=100
@@ -80,14 +84,30 @@ XMstart pbias nstart vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 * About 3 kohm into 5 pF: the branch's noise is filtered from 11 MHz up, and vcas follows
 * the start-up within about 15 ns, before the reference lifts iref far.
 XRcas vraw vcas vss sky130_fd_pr__res_high_po W=0.35 L=2
-XCcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
-XCcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+* two 35 x 35 um MIMs as four units
+XCcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 W=24.695 L=24.695
+XCcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 W=24.695 L=24.695
+XCcas3 vcas vss sky130_fd_pr__cap_mim_m3_1 W=24.695 L=24.695
+XCcas4 vcas vss sky130_fd_pr__cap_mim_m3_1 W=24.695 L=24.695
 
 * supply decoupling, 20 pF damped by about 10 ohm, sqrt(L/C) of the 2 nH bond-wire loop
 * 2.4 ohm left the common-mode loop resonant near 0.9 GHz (mu_cm 0.79 at tt).
 XRdamp vdd ndec sky130_fd_pr__res_generic_po W=10 L=2
-XCdec1 ndec vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCdec2 ndec vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCdec3 ndec vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCdec4 ndec vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* four 50 x 50 um MIMs as sixteen units
+XCdec1 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec2 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec3 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec4 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec5 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec6 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec7 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec8 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec9 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec10 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec11 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec12 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec13 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec14 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec15 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
+XCdec16 ndec vss sky130_fd_pr__cap_mim_m3_1 W=24.905 L=24.905
 .ends lna_bias
