@@ -5,8 +5,7 @@ source layout/shapes.tcl
 # Sizes
 # These must equal the W, L and l of cells/lna_bias.spice.
 set mirror_nf 48
-set feed_p_length 100
-set feed_n_length 100
+set feed_length 100
 set shift_length 7.0
 set filter_length 2
 set damping_width 10
@@ -241,9 +240,9 @@ if {[catch {
 
     # Gate feeds, their first segments at iref and their last at gp and gn
     set iref_y [expr {$strip_top + 0.7}]
-    foreach {side length} [list p $feed_p_length n $feed_n_length] {
+    foreach side {p n} {
         set x [dict get $feed_x $side]
-        lassign [feed xrg$side $length $x [expr {$strip_top - 0.3}]] last pad_top pad_bottom
+        lassign [feed xrg$side $feed_length $x [expr {$strip_top - 0.3}]] last pad_top pad_bottom
         set first [expr {$x + 0.175}]
         rect m1 [expr {$first - 0.16}] [expr {$pad_top - 0.9}] [expr {$first + 0.16}] [expr {$pad_top + 0.9}]
         stack $first $pad_top 4
