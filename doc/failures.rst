@@ -235,3 +235,16 @@ With the level-shift resistor at 6.8 um, ``signoff sim crossings/lna.toml tran``
 while the vcas source at ss_hot kept 0.068 V over its own Vdsat. Both figures move with vcas in
 opposite directions, the first with the low resistor corner and the second with the high one. At
 7.0 um the crossing reads 0.156 V and ss_hot's source margin 0.057 V.
+
+Bias fault that failed only a stretch row
+-----------------------------------------
+
+The first drawn bias fault made both gate feeds 1 um long (about 1.9 kohm each with their heads)
+in the layout script and the schematic. ``signoff run signoff/lna.toml`` at commit c19a7b8 ran it
+aimed at the stretch noise row, and its fault check failed: the rows of the patched copy read NF
+3.78 dB at tt and 4.43 dB at ss_hot (runs of the noise deck in a patched copy, 2026-12-24), which
+fail only the 3 dB stretch row, and a stretch row gates nothing. A feed of one head and a short
+body still isolates the 2 pF gate filter well enough. The fault now draws both feeds at the
+length of R_cm's unit, 0.51 um, the shortest that Magic's rules pass (about 1.5 kohm), and the
+noise deck reads 4.15, 4.86 and 3.44 dB at tt, ss_hot and ff_cold, so it is aimed at the noise
+row, which it fails at ss_hot.
