@@ -40,6 +40,7 @@ class Run:
     figures: dict = dataclasses.field(default_factory=dict)
     faults: dict = dataclasses.field(default_factory=dict)
     verdicts: dict = dataclasses.field(default_factory=dict)
+    printed: dict = dataclasses.field(default_factory=dict)
     netlists: str = ""
     exit_code: int = 0
 
@@ -98,8 +99,9 @@ def parse_output(text, corner, benches):
             if line.startswith(prefix):
                 body = line[len(prefix):]
                 if FIGURE_LIST.fullmatch(body):
-                    run.figures[bench] = {name: parse_number(word) for name, word in
-                                          (pair.split("=", 1) for pair in body.split(", "))}
+                    run.printed[bench] = dict(pair.split("=", 1) for pair in body.split(", "))
+                    run.figures[bench] = {name: parse_number(word)
+                                          for name, word in run.printed[bench].items()}
                 else:
                     run.faults[bench] = body
 
@@ -181,11 +183,15 @@ def unjudged_figures(runs, rows):
         for bench, figures in run.figures.items():
             for name, value in figures.items():
                 if f"{bench}.{name}" not in judged:
-                    table.setdefault(f"{bench}.{name}", {})[run.corner] = value
+                    # A range over a bench's runs ("a..b") is shown as printed
+                    shown = run.printed[bench][name] if value is None else value
+                    table.setdefault(f"{bench}.{name}", {})[run.corner] = shown
     return table
 
 
 def format_value(value):
+    if isinstance(value, str):
+        return value
     return "none" if value is None else f"{value:.5g}"
 
 

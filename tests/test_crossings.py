@@ -179,3 +179,13 @@ def test_configuration_that_includes_itself_fails(tmp_path, monkeypatch):
     (tmp_path / "loop.toml").write_text('include = "loop.toml"\n')
     with pytest.raises(ValueError, match="includes itself"):
         read_configuration("loop.toml")
+
+
+def test_unjudged_range_is_shown_as_printed():
+    # signoff sim prints a figure that differs between a bench's runs as its range
+    text = OUTPUT + "startup ff_hot_1v98: vcas_end=1.4755..1.4756, startup_vcas_op_v=1.4755\n"
+    run = crossings.parse_output(text, "ff_hot_1v98", BENCHES + ("startup",))
+    table = crossings.unjudged_figures([run], ROWS)
+    assert crossings.format_value(table["startup.vcas_end"]["ff_hot_1v98"]) == "1.4755..1.4756"
+    assert crossings.format_value(table["startup.startup_vcas_op_v"]["ff_hot_1v98"]) == "1.4755"
+    assert crossings.format_value(None) == "none"
