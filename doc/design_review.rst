@@ -84,11 +84,12 @@ made on 2026-12-24, unless a row says otherwise.
      - medium
      - The planted slip is the gate-feed resistor to ``inp`` with its w and l swapped.
      - ``fault_bias_resistor`` in ``signoff/lna.toml``. On the schematic the patched copy read NF
-       3.76 dB at tt and 4.58 dB at ss_hot, which fails the noise row by 0.08 dB. With both blocks
-       extracted it reads 3.50, 4.36 and 2.64 dB at tt, ss_hot and ff_cold, inside the row, while
-       S11 reads -7.7, -8.6 and -6.9 dB (the 2 pF replica filter a few ohms from the gate). The
-       fault is therefore aimed at the S11 row (``fails = "spec:s11"``), which it fails at every
-       corner; no run shows it failing the noise row.
+       3.76 dB at tt and 4.58 dB at ss_hot, which fails the noise row by 0.08 dB. With the core
+       and banks extracted it read 3.50, 4.36 and 2.64 dB, inside the row, and S11 -7.7, -8.6 and
+       -6.9 dB, so the fault was aimed at the S11 row. Once the bias block was drawn the swap could
+       not be drawn (R5-5); the fault now draws both gate feeds 0.51 um long, reads NF 4.15, 4.86
+       and 3.44 dB on the four extracted blocks (run at commit 1d2a51f), and is aimed at the noise
+       row again (``fails = "spec:nf"``), which it fails at ss_hot.
    * - DR9
      - Swapping bank units 1 and 4 only reorders the codes, so a model fed each code's measured
        capacitance predicts the same reordered code.
@@ -240,3 +241,166 @@ a row says otherwise. All were made on 2026-12-24.
      - Own row ``overstress``; ``stab`` at every corner (mu_cm 1.217, 1.180 and 1.184). The
        common-mode feedback ratio reaches 0.67 at 10 GHz, over its 0.5 budget (see the failure
        notes).
+
+Review of the signed-off amplifier and of the plan for the last two stages
+--------------------------------------------------------------------------
+
+The signed-off amplifier (commit 94857a8) was rerun in a clean clone, tried as a new user would,
+and run outside CI: the model's trim at eight more corners, overstress over every terminal pair,
+noise figure by a second method, stability with the ports at the IP's pins, and every C_ex code
+held at each corner. Two further reviewers then read the plan for drawing the bias block and the
+tank bank (R5) and for the whole IP as one macro (R6), working by hand arithmetic on the netlists
+and the stored run. R5-2 to R5-4 concern a power-up calibration by received level that was in a
+first plan and was dropped, so nothing was built for them. R6-1, R6-2 and R6-5 concern the macro,
+which is not drawn yet, and stay open there.
+
+The "after" figures come from ``signoff run signoff/lna.toml`` at commit 1d2a51f, with all four
+blocks drawn and extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R5-1
+     - For a fixed available tone the output falls 0.1 to 0.9 dB a code from C_ex code 0 to 7 at
+       every corner, so the highest received level is always code 0, whose worst S11 in the band
+       is -4.6 to -6.5 dB. The datasheet told the reader to confirm the C_ex code by the highest
+       received level.
+     - high
+     - The datasheet's trimming section sets the C_ex code at production test from a reflection
+       measurement over the codes that the model's map allows, keeps it in the receiver's fuses,
+       confirms only the tank code by received level, and says why a detector of the received level
+       cannot find the C_ex code.
+     - The datasheet's table of received level and worst S11 against C_ex code at each corner,
+       from ``make received`` (held-code ``sp`` runs) at commit e37776b.
+   * - R5-2
+     - (first plan) A detector's converter of 512 counts reads full scale at every code within
+       3.9 dB of the peak.
+     - high
+     - None: the calibration by received level was dropped (R5-1) and never built.
+     - Nothing to cover.
+   * - R5-3
+     - (first plan) 0.1 dB of tone at -34 dBm is under the detector's noise between two readings,
+       and ngspice devices make no noise in transient.
+     - medium
+     - None: the calibration was dropped and never built.
+     - Nothing to cover.
+   * - R5-4
+     - (first plan) A calibration in transient would take about 42 hours of CPU a corner.
+     - medium
+     - None: the calibration was dropped and never built.
+     - Nothing to cover.
+   * - R5-5
+     - Once the bias block is drawn, a fault that patches its schematic alone changes nothing that
+       is simulated, and the planted w and l swap is shorter than Magic's rules allow.
+     - medium
+     - The fault patches ``layout/lna_bias.tcl`` and ``cells/lna_bias.spice`` together, is rebuilt
+       by ``make layout``, and draws both gate feeds 0.51 um long (R_cm's unit length, the shortest
+       that the rules pass) in place of 100 um.
+     - ``fault_bias_resistor`` in ``signoff/lna.toml`` (``fails = "spec:nf"``): in the run
+       the patched copy reads NF 4.15, 4.86 and 3.44 dB at tt, ss_hot and ff_cold and fails the
+       noise row at ss_hot. A first slip of 1 um failed only the stretch row, which gates
+       nothing (``doc/failures.rst``).
+   * - R5-6
+     - The level shift sat in series with ``iref``, so the pin stood at vcas, 1.32 to 1.49 V,
+       and a reference source kept 0.14 V at 1.62 V.
+     - medium
+     - vcas has a branch of its own: a cascoded copy of half the reference, a mirror of two long
+       PMOS, a level-shift resistor and a replica diode. The pin is the replica's gate.
+     - Own row ``iref_compliance`` (0.4 V or more): 0.808, 0.606 and 1.008 V at tt, ss_hot
+       and ff_cold, and 0.565 V or more over the crossings (``doc/crossings.rst``, commit
+       651d2fa). ``iref_v`` is 0.99, 1.01 and 0.97 V at the sign-off corners and 0.92 to 1.06 V
+       over the crossings.
+   * - R5-7
+     - Printed commands failed in a fresh shell, a held code was overridden by the search, and bad
+       inputs gave wrong figures with no error.
+     - medium
+     - Posts and the trim command call ``build/venv/bin/python``. A held code skips its search and
+       is checked against its range. The model, the block files, the ``sp`` table, the ``p1db``
+       files, the Makefile and ``lna.sizing`` each stop on a bad input with an error that names it.
+     - ``tests/test_trim_search.py``, ``tests/test_model.py``, ``tests/test_figures.py``,
+       ``tests/test_sizing.py`` and ``tests/test_makefile.py``; held-code ``sp`` runs at tt at
+       commit 651d2fa (C_ex code 5 runs at 5 and prints ``cex_code=5``; C_ex code 9 and tank code
+       4 stop with an error that names the code and its range).
+   * - R5-8
+     - At -40 C the on C_ex switches give NaN channel noise, which ``.noise`` leaves out of its
+       total without a word.
+     - low
+     - The noise bench and the trim bench count the terms that are not finite and name their
+       devices in their logs. The README and datasheet say what is left out and what -39 C gives.
+     - ``noise`` at ff_cold: 20 terms, NF 1.71 dB, and 1.72 dB at -39 C (commit 651d2fa).
+   * - R6-1
+     - Moving R_cm alone to a ground pin of its own leaves about 130 fF of the source node on vss
+       and turns the common-mode source return capacitive from about 6 to 10 GHz.
+     - high
+     - Open: the ground return belongs to the macro stage.
+     - ``stab_cm_feedback_budget`` in ``signoff/pending``.
+   * - R6-2
+     - A flat macro nested inside ``.subckt lna`` leaves every inner-net probe on an unconnected
+       net, because signoff rewrites names one level below the deck's top only.
+     - high
+     - Open: the macro is not drawn yet. The four leaves sit one level below the deck's top, so
+       today's probes of the core and the bias block work.
+     - ``tran`` and ``stress`` at every corner on the extracted leaves.
+   * - R6-3
+     - The vcas branch's source from vdd keeps about 0.25 V at ss_hot, so a cascoded PMOS cannot
+       serve and a short plain one copies 6 to 18% low.
+     - medium
+     - One PMOS of W 480 um and L 1 um on each side of the mirror: abs(Vdsat) under 0.1 V, and the
+       copy about 3.5% low at every corner, which the level-shift resistor absorbs.
+     - Own row ``vcas_source_margin`` (0.05 V or more): 0.292, 0.057 and 0.549 V; ``headroom``:
+       0.280, 0.251 and 0.297 V at tt, ss_hot and ff_cold; the crossings (least headroom 0.155 V
+       at ss_hot_rc_low).
+   * - R6-4
+     - The vcas branch and the replica hold each other up, so the bias block has a second state
+       with every current at zero.
+     - medium
+     - An inverter that senses vcas turns a start-up device on while vcas is under about 1 V,
+       which pulls the mirror on.
+     - Own rows ``startup`` and ``startup_vcas``, from the ``startup`` deck (supply ramped in
+       100 ns with the reference, and the reference 1 us late): ``startup`` 0.75, 0.36 and 1.43%,
+       ``startup_vcas`` 0.005, 0.010 and 0.002 mV. Each run is 12 us, not 3 us, because the gates
+       charge the board's 10 pF DC blocks through the 100 kohm feeds; the core current comes
+       within 3% 4.9 to 6.2 us after the reference.
+   * - R6-5
+     - The model holds the route capacitances at 5 fF, which the macro's routes will replace.
+     - medium
+     - Open: the routes belong to the macro stage. Today's model and ``cells/lna.spice`` use the
+       same estimates.
+     - ``model_s11_fmin`` and ``cex_code`` at every corner.
+
+Planted faults
+--------------
+
+The architecture's table of planted faults, as the faults now stand. Each is caught by the faults
+check of ``signoff run`` (run at commit 1d2a51f for ``lna``; ``signoff run
+signoff/lna_cex_bank.toml`` at commit 651d2fa for the layout fault).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Fault
+     - Patch
+     - Fails
+   * - Both gate feeds of the bias block drawn 0.51 um long in place of 100 um
+     - ``signoff/faults/bias_resistor.patch``: ``cells/lna_bias.spice`` and
+       ``layout/lna_bias.tcl``, rebuilt by ``make layout``
+     - ``spec:nf`` at ss_hot (NF 4.86 dB). The architecture's table expected a feed 1 um long to
+       read about 5.3 dB at tt and S11 of -11 to -12 dB, taking it as about 1 kohm; with its two
+       heads it is about 1.9 kohm, and it read 3.78 dB at tt and 4.43 dB at ss_hot, which fails
+       only the stretch row. The row stays ``spec:nf``; the slip is the shortest feed that the
+       rules pass.
+   * - C_ex bank units 1 and 4 swapped
+     - ``signoff/faults/cex_units_swapped.patch``: ``cells/lna_cex_bank.spice`` and
+       ``layout/lna_cex_bank.tcl``, rebuilt by ``make layout``
+     - ``spec:cex_code`` (3 LSB at tt), because the model holds the bank to its design weights
+   * - A missing via to one MIM unit of the C_ex bank
+     - ``signoff/faults/cex_missing_via.patch``: ``layout/lna_cex_bank.tcl``, rebuilt by
+       ``make layout``
+     - ``lvs`` in ``signoff/lna_cex_bank.toml``
