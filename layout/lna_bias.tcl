@@ -32,16 +32,6 @@ set column_pitch 1.5
 set mirror_x 2.5
 set mirror_gap 1.5
 
-# Paint a square contact with metal pads round it
-proc via {layer x y size pads} {
-    set half [expr {$size / 2.0}]
-    foreach {metal margin} $pads {
-        set pad [expr {$half + $margin}]
-        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc via1 {x y} {via via1 $x $y 0.26 {m1 0.03 m2 0.03}}
 proc via3 {x y} {via via3 $x $y 0.32 {m3 0.09 m4 0.09}}
 
@@ -49,17 +39,6 @@ proc via3 {x y} {via via3 $x $y 0.32 {m3 0.09 m4 0.09}}
 proc via2 {x y} {
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
     via via2 $x $y 0.28 {m3 0.11}
-}
-
-# Stack contacts from metal1 up to a higher metal
-proc stack {x y top} {
-    via1 $x $y
-    if {$top >= 3} {
-        via2 $x $y
-    }
-    if {$top >= 4} {
-        via3 $x $y
-    }
 }
 
 proc hline {layer x0 x1 y width} {
@@ -70,15 +49,6 @@ proc hline {layer x0 x1 y width} {
 proc vline {layer x y0 y1 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-# Draw an n-well tap bar with its contacts up to metal1
-proc ntap {x0 y0 x1 y1} {
-    rect nsd $x0 $y0 $x1 $y1
-    rect nsc [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect li [expr {$x0 + 0.08}] [expr {$y0 + 0.08}] [expr {$x1 - 0.08}] [expr {$y1 - 0.08}]
-    rect mcon [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
-    rect m1 $x0 $y0 $x1 $y1
 }
 
 # Place a generated device with its drawn extent centred on a point
@@ -544,34 +514,8 @@ if {[catch {
     }
 
     # Measure the block
-    select top cell
-    set bbox [sky130::getbox]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-
-    # Write, then check with Magic's full rules
-    # The GDS goes out first, because after a drc(full) check Magic writes no resistor
-    # implant and the poly resistors would read as res_generic_po.
-    set gds build/layout/lna_bias.gds
-    file mkdir build/layout
-    gds write $gds
-    if {![file exists $gds] || [file size $gds] == 0} {
-        error "$gds was not written"
-    }
-    drc style drc(full)
-    drc catchup
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
-    }
-    puts [format "layout: lna_bias %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-    puts "layout: lna_bias drc $errors"
-    if {$errors != 0} {
-        file delete $gds
-        error "DRC reports $errors errors"
-    }
+    # Write the GDS, then check it
+    write_checked lna_bias
     quit -noprompt
 } message]} {
     puts "layout: lna_bias failed: $message"

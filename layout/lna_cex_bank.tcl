@@ -33,16 +33,6 @@ set gate_pitch 0.6
 set ring_width 0.5
 set ring_space 1.0
 
-# Paint a square contact with metal pads round it
-proc via {layer x y size pads} {
-    set half [expr {$size / 2.0}]
-    foreach {metal margin} $pads {
-        set pad [expr {$half + $margin}]
-        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc via1 {x y} {via via1 $x $y 0.26 {m1 0.03 m2 0.03}}
 proc via3 {x y} {via via3 $x $y 0.32 {m3 0.09 m4 0.09}}
 
@@ -424,29 +414,8 @@ if {[catch {
     pin s 2 m3 [expr {$fixed_right - 1.0}] $s_low $fixed_right $s_high
     pin vss 6 m1 $ring_left $ring_bottom [expr {$ring_left + $ring_width}] [expr {$ring_bottom + $ring_width}]
 
-    # Write, then check with Magic's full rules
-    # The GDS goes out first, because after a drc(full) check Magic writes no resistor
-    # implant (86/20) and the hold resistors would read as res_generic_po.
-    select top cell
-    set bbox [sky130::getbox]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    file mkdir build/layout
-    gds write build/layout/lna_cex_bank.gds
-    drc style drc(full)
-    drc catchup
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
-    }
-    puts [format "layout: lna_cex_bank %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-    puts "layout: lna_cex_bank drc $errors"
-    if {$errors != 0} {
-        file delete build/layout/lna_cex_bank.gds
-        error "DRC reports $errors errors"
-    }
+    # Write the GDS, then check it
+    write_checked lna_cex_bank
     quit -noprompt
 } message]} {
     puts "layout: lna_cex_bank failed: $message"

@@ -47,30 +47,9 @@ proc mirror {layer x0 y0 x1 y1} {
     rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
 }
 
-# Paint a square contact with metal pads round it
-proc via {layer x y size pads} {
-    set half [expr {$size / 2.0}]
-    foreach {metal margin} $pads {
-        set pad [expr {$half + $margin}]
-        rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc via1 {x y} {via via1 $x $y 0.26 {m1 0.03 m2 0.03}}
 proc via2 {x y} {via via2 $x $y 0.28 {m2 0.06 m3 0.11}}
 proc via3 {x y} {via via3 $x $y 0.32 {m3 0.09 m4 0.09}}
-
-# Stack contacts from metal1 up to a given metal
-proc stack {x y top} {
-    via1 $x $y
-    if {$top >= 3} {
-        via2 $x $y
-    }
-    if {$top >= 4} {
-        via3 $x $y
-    }
-}
 
 # Label an inner net on metal at a point
 proc label_net {name layer x y} {
@@ -378,29 +357,8 @@ if {[catch {
     pin vdd 6 m2 $supply_x [expr {$y - 0.5}] [expr {$supply_x + 1.0}] [expr {$y + 0.5}]
     pin vss 7 m1 [expr {-$tap_x - 0.5}] [expr {$row_unit1 - 0.5}] [expr {-$tap_x}] [expr {$row_unit1 + 0.5}]
 
-    # Write, then check with Magic's full rules
-    # The GDS goes out first, because after a drc(full) check Magic writes no resistor
-    # implant (86/20) and the hold resistors would read as res_generic_po.
-    select top cell
-    set bbox [sky130::getbox]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    file mkdir build/layout
-    gds write build/layout/lna_tank_bank.gds
-    drc style drc(full)
-    drc catchup
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why [llength $boxes] [lrange $boxes 0 2]"
-    }
-    puts [format "layout: lna_tank_bank %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-    puts "layout: lna_tank_bank drc $errors"
-    if {$errors != 0} {
-        file delete build/layout/lna_tank_bank.gds
-        error "DRC reports $errors errors"
-    }
+    # Write the GDS, then check it
+    write_checked lna_tank_bank
     quit -noprompt
 } message]} {
     puts "layout: lna_tank_bank failed: $message"
