@@ -8,7 +8,7 @@ Xcex_n inn srcn cex0 cex1 cex2 vss lna_cex_bank
 Xbias iref inp inn vcas vdd vss lna_bias
 Xtank outp outn tcm tank0 tank1 vdd vss lna_tank_bank
 
-* degeneration inductors, from the sizing (python3 -m lna.sizing)
+* degeneration inductors, from the sizing (make sizing)
 XLs_p srcp scm ind_q l=1.6n q=10
 XLs_n srcn scm ind_q l=1.6n q=10
 
@@ -18,8 +18,8 @@ XLt_p outp tcm ind_q l=2n q=10
 XLt_n outn tcm ind_q l=2n q=10
 
 * wire-load estimates of the routes between blocks
-* The core and the C_ex banks are drawn, so their own wiring comes from extraction. Each
-* route below is taken as about 50 um on metal3 or metal4 at 0.1 fF/um.
+* Every block is drawn, so its own wiring comes from extraction. Each route below is taken
+* as about 50 um on metal3 or metal4 at 0.1 fF/um.
 Cw_gate_p inp vss 5f
 Cw_gate_n inn vss 5f
 Cw_src_p srcp vss 5f

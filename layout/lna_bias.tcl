@@ -200,7 +200,6 @@ if {[catch {
     lassign [place sky130_fd_pr__res_generic_po xrdamp $params 0 0] damping_w damping_h
     set damping_y [expr {$strip_top - 1.5 - $damping_h}]
     corner xrdamp 0.5 $damping_y
-    set ndec_x 5.5
     foreach x {3.5 5.5 7.5} {
         stack $x [expr {$damping_y + 1.0}] 4
     }

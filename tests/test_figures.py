@@ -78,7 +78,8 @@ def test_noise_figure_refers_hot_source(tmp_path):
     assert results["nf_db"] == pytest.approx(10 * np.log10(1 + 358 / 290), abs=1e-3)
 
 
-def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0, pin_rise_v=0.0):
+def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0, pin_rise_v=0.0,
+                source_dip_v=0.0):
     time = np.sort(np.concatenate([np.linspace(0, 25e-9, 9000),
                                    np.random.default_rng(7).uniform(0, 25e-9, 3000)]))
     tone = 1e-3 * np.sin(2 * np.pi * 2.44e9 * time)
@@ -87,8 +88,10 @@ def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0, pi
     margin = 0.3 - dip_v * np.exp(-((time - 20e-9) / 0.2e-9) ** 2)
     full = np.full(time.size, 1.0)
 
-    # The reference pin rises by pin_rise_v at 2 ns, before the window
-    pin = 1.0 + pin_rise_v * np.exp(-((time - 2e-9) / 0.2e-9) ** 2)
+    # The reference pin rises by pin_rise_v and the vcas source's margin dips by source_dip_v
+    # at 2 ns, before the window
+    early = np.exp(-((time - 2e-9) / 0.2e-9) ** 2)
+    pin = 1.0 + pin_rise_v * early
     write_table(tmp_path / "tran_wave.txt", {
         "time": time, "vin_p": tone / 2, "vin_n": -tone / 2, "vout_p": 1.7 + gain * tone / 2,
         "vout_n": 1.7 - gain * tone / 2, "supply_w": full * supply_w,
@@ -96,7 +99,7 @@ def tran_folder(tmp_path, gain, supply_w, core_a=(1.5e-3, 1.5e-3), dip_v=0.0, pi
         "vdd_pin_v": full * 1.62,
         "core_p_a": full * core_a[0], "core_n_a": full * core_a[1],
         "margin_m1p": margin, "margin_m1n": full * 0.31, "margin_m3p": full * 0.9,
-        "margin_m3n": full * 0.95, "margin_vcas_source": 0.08 - margin / 10})
+        "margin_m3n": full * 0.95, "margin_vcas_source": 0.08 - source_dip_v * early})
     return tmp_path
 
 
@@ -139,9 +142,14 @@ def test_tran_reference_compliance_over_the_whole_run(tmp_path):
 
 
 def test_tran_vcas_source_margin_is_its_least(tmp_path):
-    results = figures.tran(tran_folder(tmp_path, 10.0, 5e-3, dip_v=0.2))
-    print(results)
-    assert results["vcas_source_margin_v"] == pytest.approx(0.05, abs=2e-4)
+    (tmp_path / "steady").mkdir()
+    (tmp_path / "dipped").mkdir()
+    steady = figures.tran(tran_folder(tmp_path / "steady", 10.0, 5e-3))
+    dipped = figures.tran(tran_folder(tmp_path / "dipped", 10.0, 5e-3, source_dip_v=0.03))
+    print(steady, dipped)
+    assert steady["vcas_source_margin_v"] == pytest.approx(0.08, abs=1e-6)
+    assert dipped["vcas_source_margin_v"] == pytest.approx(0.05, abs=2e-4)
+    assert dipped["headroom_v"] == steady["headroom_v"]
 
 
 def test_tran_without_reference_current_fails(tmp_path):
