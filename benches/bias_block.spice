@@ -14,11 +14,14 @@ Cgp gp 0 300f
 Cgn gn 0 300f
 Cvcas vcas 0 170f
 
-Xbias iref gp gn vcas vdd 0 lna_bias
+* enable through 1 kohm from the supply
+Ren vdd en 1k
+
+Xbias iref gp gn vcas en vdd 0 lna_bias
 
 .control
 set num_threads=1
-save iref vcas gp vsupply#branch
+save iref vcas gp vsupply#branch xbias.vraw xbias.nlevel xbias.nshift xbias.nsrc
 
 * Settle for 20 us, more than 10 time constants of the gate feeds into their loads
 tran 10n 20u 0 10n
@@ -35,5 +38,18 @@ echo "vgate_v = $&vgate"
 echo "vcas_v = $&vcas"
 echo "vgp_v = $&vgp"
 echo "supply_ua = $&supply_ua"
+meas tran vraw find v(xbias.vraw) at=19.9u
+meas tran vnl find v(xbias.nlevel) at=19.9u
+meas tran vns find v(xbias.nshift) at=19.9u
+meas tran vnsrc find v(xbias.nsrc) at=19.9u
+let shift = vraw - vnl
+let vgl = vnl - vns
+let vgc = vgate - vns
+let vgr = vgate - vnsrc
+echo "shift_v = $&shift"
+echo "vglevel_v = $&vgl"
+echo "vgcopy_v = $&vgc"
+echo "vgrep_v = $&vgr"
+echo "nshift_v = $&vns"
 .endc
 .end

@@ -1,13 +1,15 @@
 * poplna bias: replica mirror and cascode gate
-.subckt lna_bias iref gp gn vcas vdd vss
+.subckt lna_bias iref gp gn vcas en vdd vss
 
 * replica of one side at 1/12 of its width (4 um against 48 um), fed by iref, 125 uA nominal
 * for 1.5 mA per side
+* The cascodes are nfet_01v8_lvt like the core's, so the replica's input device sees the Vds
+* of M1.
 * The pin is the replica's gate, about 1.0 V, so the receiver's reference keeps 0.6 V or more.
 * Each finger is its own 2 um device, as in the extracted core. Written as W=4 nf=2, the
 * replica left the extracted core's current 3.4% high at ff_cold.
-XMrepA iref vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
-XMrepB iref vcas nrep vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrepA iref vcas nrep vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMrepB iref vcas nrep vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 * gate on the cascode drain, so the pair works as a cascoded diode
 XMrinA nrep iref nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 XMrinB nrep iref nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
@@ -39,11 +41,15 @@ XRgp iref gp vss sky130_fd_pr__res_high_po W=0.35 L=100
 XRgn iref gn vss sky130_fd_pr__res_high_po W=0.35 L=100
 
 * copy of half the reference
-* One replica finger and its cascode at the replica's current density, so the copy is half of
-* iref. Its source shares a second replica resistor with the level-shift diode below, which
-* carries the other half.
+* Four replica fingers, two in series on each of two legs, carry about what one finger
+* carries at the replica's gate voltage, with half the mismatch of a single finger. A single
+* finger spread vcas by about 25 mV (one sigma). Their source shares a second replica
+* resistor with the level-shift diode below, which carries the same current.
 XMcc pbias vcas ncopy vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
-XMcin ncopy iref nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMcin1a ncopy iref ncopy1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMcin1b ncopy1 iref nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMcin2a ncopy iref ncopy2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XMcin2b ncopy2 iref nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 
 * vcas source from vdd
 * One long PMOS on each side of the mirror. At 62.5 uA and W/L of 480 its Vdsat stays under
@@ -53,10 +59,10 @@ XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=48 ad=69.6 as=72.5
 XMps vraw pbias vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
 
 * level shift to vcas
-* vcas stands this drop above a replica finger's gate voltage, so M1's Vds follows its Vgs and
-* keeps 0.15 V over Vdsat with slow devices and high resistors at 85 C and 1.62 V. The
-* replica's cascode keeps its own Vgs less this drop, 0.35 V or more over Vdsat.
-XRshift vraw nlevel vss sky130_fd_pr__res_high_po W=0.35 L=7.0
+* vcas stands this drop above a replica finger's gate voltage, so M1's Vds follows its Vgs.
+* With the LVT cascodes the drop is shorter than it was, which leaves the vcas source and M1
+* both about 0.1 V over their rows at 85 C and 1.62 V, with low and with high resistors.
+XRshift vraw nlevel vss sky130_fd_pr__res_high_po W=0.35 L=5.7
 XMlevel nlevel nlevel nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 
 * copy and level-shift source resistor, the replica's own at the same current
@@ -74,11 +80,24 @@ XRshl4 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * start-up
 * The copy needs vcas and vcas needs the copy, so every current can also sit at zero. While
 * vcas is under about 1 V, this inverter turns the start-up device on, which pulls the mirror
-* on hard. Biased, vcas stands within the PMOS threshold of vdd at every corner, so the
-* inverter draws no current and the start-up device is off.
+* on hard. Biased, vcas stands near the PMOS threshold below vdd, so the start-up device is
+* off, but the inverter's PMOS still conducts a little: 2.6 uA at ff_cold.
 XMsensep nstart vcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsensen nstart vcas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMstart pbias nstart vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMstart pbias nstart nstarten vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en in series, so the start-up device cannot pull the mirror on while the block is off
+XMstarten nstarten en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down
+* With en low the mirror's gate goes to vdd, vcas to vss and the replica's gate to vss, so
+* every branch is off and the gate feeds pull the input devices' gates low. The reference,
+* if it stays on, is sunk to vss at about 0.1 V.
+XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenn enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um sinks 131 uA at 0.1 V or less with 1.62 V on its gate
+XMoffi iref enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * cascode gate filter
 * About 3 kohm into 5 pF: the branch's noise is filtered from 11 MHz up, and vcas follows

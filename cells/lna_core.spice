@@ -16,9 +16,11 @@ XM2C xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd
 XM2D xn inn srcn vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * cascodes
-* Same width as the input pair, so gm3 holds the Miller factor near 1.9.
-XM3 outp vcas xp vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-XM4 outn vcas xn vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+* Same width as the input pair, so gm3 holds the Miller factor near 1.9. LVT devices take
+* about 0.1 V less Vgs, which the stack needs at 85 C and 1.62 V: M1 and the vcas source both
+* keep their margins over mismatch.
+XM3 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+XM4 outn vcas xn vss sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 
 * common-mode source resistor
 * Four res_high_po units in parallel give about 25 ohm. The replica's source resistor is
