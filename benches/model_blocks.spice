@@ -33,7 +33,8 @@ Cbias_n bias_gn bdrv_n 1
 Vbias_p bdrv_p 0 dc 0 ac 0.5
 Vbias_n bdrv_n 0 dc 0 ac 0.5 180
 Cbias_vcas bias_vcas 0 10f
-Xbias iref bias_gp bias_gn bias_vcas sup 0 lna_bias
+Rbias_en sup bias_en 1k
+Xbias iref bias_gp bias_gn bias_vcas bias_en sup 0 lna_bias
 
 .control
 set num_threads=1

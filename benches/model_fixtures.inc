@@ -11,7 +11,8 @@
 * through 1 F, so that the sources of the drive carry no DC.
 .subckt core_fixture sup gate_ac=0 source_ac=0 out_ac=0
 Iref sup iref {iref_scale*125u}
-Xbias iref gp gn bias_vcas sup 0 lna_bias
+Ren sup en 1k
+Xbias iref gp gn bias_vcas en sup 0 lna_bias
 Lfeed_p gp gsw_p 1
 Lfeed_n gn gsw_n 1
 Vsweep_p gsw_p inp 0
@@ -65,6 +66,7 @@ Rt0 t0 d0 1k
 Rt1 t1 d1 1k
 Vt0 d0 0 {vdd*bit0}
 Vt1 d1 0 {vdd*bit1}
-Xtank outp outn tcm t0 t1 sup 0 lna_tank_bank
+Ren sup en 1k
+Xtank outp outn tcm t0 t1 en sup 0 lna_tank_bank
 .ends tank_fixture
 

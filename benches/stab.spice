@@ -22,7 +22,7 @@ Cprb_n prb_n port_n 1u
 Vprb_p port_p 0 dc 0 ac 0 portnum 3 z0 50
 Vprb_n port_n 0 dc 0 ac 0 portnum 4 z0 50
 
-Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna
+Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include benches/trim_search.inc

@@ -14,7 +14,7 @@ Vdrv_n drv_n 0 dc 0 ac 0.5 180 sin(0 -35.5m 2.44g)
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna
+Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include benches/sensor.inc
@@ -23,12 +23,12 @@ Xmixer outp outn vss mixer_load
 * at the trimmed codes
 .control
 set num_threads=1
-save all @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 2p 15n 0 2p
 
 * least cascode Vds - Vdsat at the output peak
-let cascode_p = vecmin(v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat])
-let cascode_n = vecmin(v(xsense_m3n.ds) - @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat])
+let cascode_p = vecmin(v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cascode_n = vecmin(v(xsense_m3n.ds) - @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let cascode_margin = cascode_p
 if cascode_n < cascode_margin
   let cascode_margin = cascode_n

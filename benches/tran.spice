@@ -17,7 +17,7 @@ Rsrc_n drv_n src_n 50
 * current into the reference pin
 Viref_pin iref iref_pin 0
 
-Xlna inp inn outp outn iref_pin cex0 cex1 cex2 tank0 tank1 vdd vss lna
+Xlna inp inn outp outn iref_pin cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include benches/sensor.inc
@@ -28,7 +28,7 @@ set num_threads=1
 
 * 25 ns from the operating point; the post script reads the last 20 ns
 save all @m.xsense_m1p.xmsense.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_m1n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat] @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xsense_vcas_source.xmsense.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2p 25n 0 2p
 let vin_p = v(src_p)
@@ -44,8 +44,8 @@ let core_p_a = i(l.xlna.xls_p.l1)
 let core_n_a = i(l.xlna.xls_n.l1)
 let margin_m1p = v(xsense_m1p.ds) - @m.xsense_m1p.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m1n = v(xsense_m1n.ds) - @m.xsense_m1n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_m3p = v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_m3n = v(xsense_m3n.ds) - @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_m3p = v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_m3n = v(xsense_m3n.ds) - @m.xsense_m3n.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_vcas_source = abs(v(xsense_vcas_source.ds)) - abs(@m.xsense_vcas_source.xmsense.msky130_fd_pr__pfet_01v8[vdsat])
 set wr_singlescale
 set wr_vecnames

@@ -1,12 +1,12 @@
 * poplna top level
-.subckt lna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss
+.subckt lna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss
 
 * core, C_ex banks, bias and tank bank
 Xcore inp inn srcp srcn scm outp outn vcas vss lna_core
 Xcex_p inp srcp cex0 cex1 cex2 vss lna_cex_bank
 Xcex_n inn srcn cex0 cex1 cex2 vss lna_cex_bank
-Xbias iref inp inn vcas vdd vss lna_bias
-Xtank outp outn tcm tank0 tank1 vdd vss lna_tank_bank
+Xbias iref inp inn vcas en vdd vss lna_bias
+Xtank outp outn tcm tank0 tank1 en vdd vss lna_tank_bank
 
 * degeneration inductors, from the sizing (make sizing)
 XLs_p srcp scm ind_q l=1.6n q=10

@@ -36,13 +36,14 @@ def expected_places(limits):
         raise ValueError("the limits name no corner")
     places = {}
     for row in limits.get("spec", []):
-        row_corners = row.get("corners", corners)
         samples = row.get("samples")
         if samples:
-            # Mismatch samples run at the typical corner
-            places[row["name"]] = [f"tt sample {index}" for index in range(1, samples + 1)]
+            # Mismatch samples run at the row's own corners, or else at the typical corner
+            row_corners = row.get("corners", ["tt"])
+            places[row["name"]] = [f"{corner} sample {index}" for corner in row_corners
+                                   for index in range(1, samples + 1)]
         else:
-            places[row["name"]] = list(row_corners)
+            places[row["name"]] = list(row.get("corners", corners))
     return places
 
 

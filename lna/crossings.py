@@ -16,7 +16,7 @@ from lna.corners import read_configuration
 
 CONFIGURATION = "crossings/lna.toml"
 REFERENCE = "signoff/lna.toml"
-BENCHES = ("sp", "tran", "stress", "noise", "startup")
+BENCHES = ("sp", "tran", "stress", "noise", "startup", "power_down")
 OUT = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 WIDTH = 96

@@ -192,6 +192,7 @@ def tran(folder):
             "vcas_source_margin_v": source_margin,
             "core_current_ma": average("core_p_a") * 1e3,
             "core_current_error_pct": max(abs(value) for value in errors.values()),
+            "core_current_signed_error_pct": max(errors.values(), key=abs),
             "core_current_error_p_pct": errors["p"],
             "core_current_error_n_pct": errors["n"],
             "headroom_v": min(margins.values()),

@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "lna_core": "inp inn srcp srcn scm outp outn vcas vss",
     "lna_cex_bank": "g s b0 b1 b2 vss",
-    "lna_bias": "iref gp gn vcas vdd vss",
-    "lna_tank_bank": "outp outn tcm t0 t1 vdd vss",
-    "lna": "inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss",
+    "lna_bias": "iref gp gn vcas en vdd vss",
+    "lna_tank_bank": "outp outn tcm t0 t1 en vdd vss",
+    "lna": "inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss",
 }
 LEAVES = ["lna_core", "lna_cex_bank", "lna_bias", "lna_tank_bank"]
 

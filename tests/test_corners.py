@@ -98,3 +98,13 @@ def test_own_rows_of_the_including_file_are_checked(tmp_path):
         assert corners.main(arguments) == 1
     finally:
         os.chdir(cwd)
+
+
+def test_sampled_row_at_its_own_corner():
+    limits = {"corner": [{"name": "tt"}, {"name": "ss_hot"}],
+              "spec": [{"name": "margin_mismatch", "samples": 2, "corners": ["ss_hot"]},
+                       {"name": "nf_mismatch", "samples": 2}]}
+    places = corners.expected_places(limits)
+    print(places)
+    assert places["margin_mismatch"] == ["ss_hot sample 1", "ss_hot sample 2"]
+    assert places["nf_mismatch"] == ["tt sample 1", "tt sample 2"]

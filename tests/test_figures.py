@@ -124,6 +124,19 @@ def test_tran_core_current_against_the_pin(tmp_path):
     assert results["core_current_error_p_pct"] == pytest.approx(0.0, abs=1e-6)
     assert results["core_current_error_n_pct"] == pytest.approx(4.0, rel=1e-6)
     assert results["core_current_error_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert results["core_current_signed_error_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_tran_signed_core_current_error_keeps_its_sign(tmp_path):
+    # The p side runs 3% low and the n side 1% high, then the other way round
+    (tmp_path / "low").mkdir()
+    (tmp_path / "high").mkdir()
+    low = figures.tran(tran_folder(tmp_path / "low", 10.0, 5e-3, core_a=(1.455e-3, 1.515e-3)))
+    high = figures.tran(tran_folder(tmp_path / "high", 10.0, 5e-3, core_a=(1.515e-3, 1.455e-3)))
+    print(low, high)
+    assert low["core_current_signed_error_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert high["core_current_signed_error_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert low["core_current_error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 
 def test_tran_headroom_is_the_least_margin(tmp_path):

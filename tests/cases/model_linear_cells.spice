@@ -51,7 +51,7 @@ XS2d sw2d s b2 vss unit_switch
 .ends lna_cex_bank
 
 * bias: 125 uA into 7.2 kohm sets the gates and vcas at 0.9 V
-.subckt lna_bias iref gp gn vcas vdd vss
+.subckt lna_bias iref gp gn vcas en vdd vss
 Rref iref vss 7.2k
 Rgp iref gp 100k
 Rgn iref gn 100k
@@ -62,7 +62,7 @@ Ccas vcas vss 10p
 * output tank bank
 * Each unit is two 240 fF capacitors in series through a switch, 120 fF across the outputs
 * when on; 1 Mohm holds the floating nodes at DC.
-.subckt lna_tank_bank outp outn tcm t0 t1 vdd vss
+.subckt lna_tank_bank outp outn tcm t0 t1 en vdd vss
 Cfixed outp outn 0.77p
 Ca1 outp a1 240f
 XS1 a1 b1 t0 vss unit_switch
