@@ -53,13 +53,13 @@ proc place {device name params x y} {
     centre $name $x $y
 }
 
-proc nfet {name nf x y} {
-    set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
+proc nfet {name nf x y {device sky130_fd_pr__nfet_01v8}} {
+    set params [sky130::${device}_defaults]
     dict set params w 2
     dict set params l 0.15
     dict set params nf $nf
     dict set params guard 0
-    place sky130_fd_pr__nfet_01v8 $name $params $x $y
+    place $device $name $params $x $y
 }
 
 # Join every finger end of a device to a contacted poly bar
@@ -195,9 +195,9 @@ if {[catch {
         twin m1 [expr {$side * $dummy_edge}] [expr {$row_y - 1.39}] [expr {$side * ($ring_inner_x + 0.1)}] [expr {$row_y + 1.39}]
     }
 
-    # Place the cascodes above and below the pair
-    nfet xm3 $cascode_nf 0 $cascode_y
-    nfet xm4 $cascode_nf 0 [expr {-$cascode_y}]
+    # Place the LVT cascodes above and below the pair
+    nfet xm3 $cascode_nf 0 $cascode_y sky130_fd_pr__nfet_01v8_lvt
+    nfet xm4 $cascode_nf 0 [expr {-$cascode_y}] sky130_fd_pr__nfet_01v8_lvt
     comb 0 $cascode_y $cascode_nf
     stripes 0 $cascode_y $cascode_nf [expr {$cascode_y + [track $cascode_tracks source]}] \
         [expr {$cascode_y + [track $cascode_tracks drain]}] 0.58
