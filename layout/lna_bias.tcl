@@ -6,7 +6,7 @@ source layout/shapes.tcl
 # These must equal the W, L and l of cells/lna_bias.spice.
 set mirror_nf 48
 set feed_length 100
-set shift_length 7.0
+set shift_length 5.7
 set filter_length 2
 set damping_width 10
 set damping_length 2
@@ -80,12 +80,13 @@ proc mim {name side x y} {
     corner $name $x $y
 }
 
-proc nfet {name width length x y} {
-    set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set params w $width
+proc nfet {name width length x y {device sky130_fd_pr__nfet_01v8} {nf 1}} {
+    set params [sky130::${device}_defaults]
+    dict set params w [expr {double($width) / $nf}]
     dict set params l $length
+    dict set params nf $nf
     dict set params guard 0
-    place sky130_fd_pr__nfet_01v8 $name $params $x $y
+    place $device $name $params $x $y
 }
 
 # The generator's w is the width of one finger
@@ -172,8 +173,8 @@ if {[catch {
 
     # Substrate tap under the plane's upper edge
     set tap_y [expr {$field_top + 0.9}]
-    tap 0 $tap_y [expr {$cluster_x + 9.0}] [expr {$tap_y + 0.7}]
-    for {set x 2.0} {$x < $cluster_x + 8.0} {set x [expr {$x + 8.0}]} {
+    tap 0 $tap_y [expr {$cluster_x + 13.5}] [expr {$tap_y + 0.7}]
+    for {set x 2.0} {$x < $cluster_x + 13.0} {set x [expr {$x + 8.0}]} {
         via1 $x [expr {$tap_y + 0.35}]
         via2 $x [expr {$tap_y + 0.35}]
     }
@@ -272,9 +273,11 @@ if {[catch {
     rect m1 $string_vss [expr {$string_tap - 0.35}] [expr {$first_x - 2.6}] [expr {$string_tap + 0.35}]
 
     # Cascoded replica, copy and level diode
-    # Inner row: rinA, rinB, cin, level and the inverter's nfet. Cascode row: repA, repB,
-    # cc and the start-up device. Each device's left stripe is its drain and leaves upward,
-    # its right stripe is its source and leaves downward.
+    # Inner row: rinA, rinB, the four copy fingers, level and the inverter's nfet. Cascode row:
+    # repA, repB and cc over the first three, the start-up device over the level diode and its
+    # enable device over the inverter's nfet. Each device's left stripe is its drain and leaves
+    # upward, its right stripe is its source and leaves downward. Each copy leg joins its
+    # two fingers' middle stripes on metal1.
     set inner_y [expr {$strip_y + 14.0}]
     set cascode_y [expr {$inner_y + 4.4}]
     set mid_y [expr {$inner_y + 2.2}]
@@ -282,26 +285,40 @@ if {[catch {
     set nsrc_y [expr {$inner_y - 2.2}]
     set nshift_y [expr {$inner_y - 3.1}]
     set x {}
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < 8} {incr column} {
         lappend x [expr {$cluster_x + $column * $column_pitch}]
     }
-    lset x 4 [expr {[lindex $x 3] + 2.0}]
-    foreach name {xmrina xmrinb xmcin xmlevel} column {0 1 2 3} {
+    lset x 7 [expr {[lindex $x 6] + 2.0}]
+    lassign $x x0 x1 x2 x3 x4 x5 x6 x7
+    foreach name {xmrina xmrinb xmcin1a xmcin1b xmcin2a xmcin2b xmlevel} column {0 1 2 3 4 5 6} {
         nfet $name 2 0.15 [lindex $x $column] $inner_y
     }
-    foreach name {xmrepa xmrepb xmcc xmstart} column {0 1 2 3} {
+    foreach name {xmrepa xmrepb} column {0 1} {
+        nfet $name 2 0.15 [lindex $x $column] $cascode_y sky130_fd_pr__nfet_01v8_lvt
+    }
+    foreach name {xmcc xmstart xmstarten} column {2 6 7} {
         nfet $name 2 0.15 [lindex $x $column] $cascode_y
     }
-    nfet xmsensen 0.42 1 [lindex $x 4] $inner_y
+    nfet xmsensen 0.42 1 $x7 $inner_y
 
     # Take the stripes to their lines
-    foreach column {0 1 2 3} {
+    foreach column {0 1 2 4 6} {
         set left [expr {[lindex $x $column] - 0.22}]
-        set right [expr {[lindex $x $column] + 0.22}]
         via1 $left [expr {$inner_y + 0.75}]
         vline m2 $left [expr {$inner_y + 0.75}] $mid_y 0.2
+    }
+    foreach column {0 1 3 5 6} {
+        set right [expr {[lindex $x $column] + 0.22}]
         via1 $right [expr {$inner_y - 0.75}]
         vline m2 $right [expr {$inner_y - 0.75}] [expr {$column < 2 ? $nsrc_y : $nshift_y}] 0.2
+    }
+    foreach column {2 4} {
+        set right [expr {[lindex $x $column] + 0.105}]
+        rect m1 $right [expr {$inner_y - 0.3}] [expr {$right + $column_pitch - 0.21}] [expr {$inner_y + 0.3}]
+    }
+    foreach column {0 1 2 6} {
+        set left [expr {[lindex $x $column] - 0.22}]
+        set right [expr {[lindex $x $column] + 0.22}]
         via1 $left [expr {$cascode_y + 0.75}]
         vline m2 $left [expr {$cascode_y + 0.75}] $top_y 0.2
         if {$column < 3} {
@@ -309,34 +326,28 @@ if {[catch {
             vline m2 $right [expr {$cascode_y - 0.75}] $mid_y 0.2
         }
     }
-    set x0 [lindex $x 0]
-    set x1 [lindex $x 1]
-    set x2 [lindex $x 2]
-    set x3 [lindex $x 3]
-    set x4 [lindex $x 4]
     hline m2 [expr {$x0 - 0.32}] [expr {$x1 + 0.32}] $mid_y 0.3
-    hline m2 [expr {$x2 - 0.32}] [expr {$x2 + 0.32}] $mid_y 0.3
-    hline m2 [expr {$x3 - 0.32}] [expr {$x3 - 0.12}] $mid_y 0.3
+    hline m2 [expr {$x2 - 0.32}] [expr {$x4 - 0.12}] $mid_y 0.3
+    hline m2 [expr {$x6 - 0.32}] [expr {$x6 - 0.12}] $mid_y 0.3
     hline m2 [expr {$x0 - 1.0}] [expr {$x1 - 0.12}] $top_y 0.3
-    hline m2 [expr {$x2 - 0.32}] [expr {$x3 - 0.12}] $top_y 0.3
+    hline m2 [expr {$x2 - 0.32}] [expr {$x6 - 0.12}] $top_y 0.3
     hline m2 [expr {$x0 - 4.2}] [expr {$x1 + 0.32}] $nsrc_y 0.3
-    hline m2 [expr {$x0 - 5.0}] [expr {$x3 + 0.32}] $nshift_y 0.3
+    hline m2 [expr {$x0 - 5.0}] [expr {$x6 + 0.32}] $nshift_y 0.3
 
     # Tie the level diode's gate to its drain
-    set left [expr {$x3 - 0.22}]
-    rect m1 [expr {$x3 - 0.335}] [expr {$inner_y + 0.8}] [expr {$x3 - 0.105}] [expr {$inner_y + 1.39}]
-    rect m1 [expr {$x3 - 0.335}] [expr {$inner_y + 1.16}] [expr {$x3 + 0.145}] [expr {$inner_y + 1.39}]
+    rect m1 [expr {$x6 - 0.335}] [expr {$inner_y + 0.8}] [expr {$x6 - 0.105}] [expr {$inner_y + 1.39}]
+    rect m1 [expr {$x6 - 0.335}] [expr {$inner_y + 1.16}] [expr {$x6 + 0.145}] [expr {$inner_y + 1.39}]
 
     # Gate bars: iref under the inner row, vcas over the cascode row
     # The gate contacts at the other ends are tied too, or widened where they stand alone,
     # because a lone contact pad is under the metal1 minimum area.
     set iref_bar [expr {$inner_y - 1.275}]
     set vcas_bar [expr {$cascode_y + 1.275}]
-    hline m1 [expr {$x0 - 0.145}] [expr {$x2 + 0.145}] [expr {$inner_y + 1.275}] 0.23
+    hline m1 [expr {$x0 - 0.145}] [expr {$x5 + 0.145}] [expr {$inner_y + 1.275}] 0.23
     hline m1 [expr {$x0 - 0.145}] [expr {$x2 + 0.145}] [expr {$cascode_y - 1.275}] 0.23
-    hline m1 [expr {$x3 - 0.3}] [expr {$x3 + 0.3}] [expr {$inner_y - 1.275}] 0.23
-    hline m1 [expr {$x3 - 0.3}] [expr {$x3 + 0.3}] [expr {$cascode_y - 1.275}] 0.23
-    rect m1 [expr {$x0 - 1.06}] [expr {$iref_bar - 0.115}] [expr {$x2 + 0.145}] [expr {$iref_bar + 0.115}]
+    hline m1 [expr {$x6 - 0.3}] [expr {$x6 + 0.3}] [expr {$inner_y - 1.275}] 0.23
+    hline m1 [expr {$x6 - 0.3}] [expr {$x6 + 0.3}] [expr {$cascode_y - 1.275}] 0.23
+    rect m1 [expr {$x0 - 1.06}] [expr {$iref_bar - 0.115}] [expr {$x5 + 0.145}] [expr {$iref_bar + 0.115}]
     rect m1 [expr {$x0 - 2.06}] [expr {$vcas_bar - 0.115}] [expr {$x2 + 0.145}] [expr {$vcas_bar + 0.115}]
     set iref_x [expr {$x0 - 0.9}]
     via1 $iref_x $iref_bar
@@ -347,15 +358,21 @@ if {[catch {
     stack $vcas_x $vcas_bar 4
     vline m4 $vcas_x $vcas_y $vcas_bar 0.6
 
-    # Start-up device and inverter nfet
+    # Start-up device, its enable device and the inverter nfet
     # The start-up gate and the inverter's drain share one metal2 riser to the channel.
-    set nstart_x [expr {$x4 - 0.645}]
-    rect m1 [expr {$x3 - 0.145}] [expr {$vcas_bar - 0.115}] [expr {$nstart_x + 0.16}] [expr {$vcas_bar + 0.115}]
+    set nstart_x [expr {$x7 - 0.645}]
+    rect m1 [expr {$x6 - 0.145}] [expr {$vcas_bar - 0.115}] [expr {$nstart_x + 0.16}] [expr {$vcas_bar + 0.115}]
     via1 $nstart_x $vcas_bar
     via1 $nstart_x $inner_y
-    set tap_x [expr {$x4 + 1.6}]
-    rect m1 [expr {$x3 + 0.105}] [expr {$cascode_y - 0.5}] $tap_x [expr {$cascode_y + 0.5}]
-    rect m1 [expr {$x4 + 0.53}] [expr {$inner_y - 0.21}] $tap_x [expr {$inner_y + 0.21}]
+    set tap_x [expr {$x7 + 1.6}]
+    rect m1 [expr {$x6 + 0.105}] [expr {$cascode_y - 0.5}] [expr {$x7 - 0.105}] [expr {$cascode_y + 0.5}]
+    rect m1 [expr {$x7 + 0.105}] [expr {$cascode_y - 0.5}] $tap_x [expr {$cascode_y + 0.5}]
+    rect m1 [expr {$x7 + 0.53}] [expr {$inner_y - 0.21}] $tap_x [expr {$inner_y + 0.21}]
+    hline m1 [expr {$x7 - 0.145}] [expr {$x7 + 0.45}] $vcas_bar 0.23
+    set en_y [expr {$cascode_y - 1.32}]
+    set en_x [expr {$x7 + 0.55}]
+    hline m1 [expr {$x7 - 0.145}] [expr {$en_x + 0.16}] [expr {$cascode_y - 1.275}] 0.23
+    via1 $en_x $en_y
     set cluster_top [expr {$top_y + 0.6}]
     # Run both tap columns down to the tap under the plane, so every source reaches vss on metal
     tap $tap_x $tap_y [expr {$tap_x + 0.7}] $cluster_top
@@ -381,8 +398,8 @@ if {[catch {
     # nlevel to the level shift's bottom, vcas to the filter's bottom
     set shift_bottom [expr {$resistor_top - $shift_height + 1.08}]
     set filter_bottom [expr {$resistor_top - $filter_height + 1.08}]
-    via2 [expr {$x3 - 0.22}] $mid_y
-    hline m3 [expr {$x3 - 0.22}] $shift_x $mid_y 0.5
+    via2 [expr {$x6 - 0.22}] $mid_y
+    hline m3 [expr {$x6 - 0.22}] $shift_x $mid_y 0.5
     vline m3 $shift_x $mid_y $shift_bottom 0.5
     stack $shift_x $shift_bottom 3
     set vcas_line [expr {$cascode_y + 1.8}]
@@ -392,7 +409,7 @@ if {[catch {
     vline m3 $vcas_x $vcas_bar $vcas_line 0.5
 
     # Inverter gate from the vcas line
-    set sense_gate_x [expr {$x4 + 0.05}]
+    set sense_gate_x [expr {$x7 + 0.05}]
     via2 $sense_gate_x $vcas_line
     vline m2 $sense_gate_x $vcas_line [expr {$inner_y + 0.53}] 0.2
     via1 $sense_gate_x [expr {$inner_y + 0.53}]
@@ -426,7 +443,7 @@ if {[catch {
     pfet xmps 480 1 $mirror_nf $ps_x $mirror_y
     set sense_x [expr {$ps_x + $mirror_w + 2.0}]
     pfet xmsensep 1 0.15 1 $sense_x [expr {$mirror_y + 4.0}]
-    set well_right [expr {$sense_x + 1.6}]
+    set well_right [expr {$sense_x + 6.9}]
     rect nwell [expr {$mirror_x - 0.2}] $mirror_y $well_right [expr {$mirror_y + 12.2}]
     ntap $mirror_x [expr {$mirror_y + 11.35}] [expr {$well_right - 0.3}] [expr {$mirror_y + 11.85}]
 
@@ -494,6 +511,103 @@ if {[catch {
     vline m2 $vraw_x $head $drain_y 0.3
     hline m2 [expr {$vraw_x - 0.15}] [expr {$ps_x + 1.615}] $drain_y 0.5
 
+    # Power-down devices
+    # The inverter pfet and the mirror's pull-up stand in the n-well beside the start-up
+    # inverter. The nfets sit between the well's corner and the gate filter's right unit, under
+    # that unit's top plate (iref) on metal4.
+    set pfet_y [expr {$mirror_y + 4.0}]
+    set enp_x [expr {$sense_x + 2.645}]
+    set offp_x [expr {$sense_x + 4.745}]
+    pfet xmenp 1 0.15 1 [expr {$enp_x - 0.545}] $pfet_y
+    pfet xmoffp 1 0.15 1 [expr {$offp_x - 0.545}] $pfet_y
+    set pfet_gate [expr {$sense_mid - 0.82}]
+
+    # Take both pfet sources up to the n-well tap
+    foreach centre [list $enp_x $offp_x] {
+        rect m1 [expr {$centre - 0.85}] [expr {$sense_mid + 0.2}] [expr {$centre - 0.105}] [expr {$sense_mid + 0.5}]
+        rect m1 [expr {$centre - 0.85}] [expr {$sense_mid + 0.2}] [expr {$centre - 0.55}] $tap_mid
+        hline m1 [expr {$centre - 0.3}] [expr {$centre + 0.3}] [expr {$sense_mid + 0.82}] 0.23
+    }
+
+    # Join the pfet gates to en, down the right edge and under the gate filter units on metal2
+    # to the start-up's enable device, and bring pbias over on metal3 from the mirror's gate line
+    set en_edge_x [expr {$field_right - 0.4}]
+    set en_pfet_x [expr {$offp_x + 0.65}]
+    hline m1 [expr {$enp_x - 0.145}] [expr {$en_pfet_x + 0.16}] $pfet_gate 0.23
+    via1 $en_pfet_x $pfet_gate
+    hline m2 $en_pfet_x $en_edge_x $pfet_gate 0.3
+    vline m2 $en_edge_x $pfet_gate $en_y 0.3
+    hline m2 $en_x $en_edge_x $en_y 0.2
+    set pbias_via_x [expr {$ps_x + $mirror_w - 0.84}]
+    stack $pbias_via_x $gate_y 3
+    stack [expr {$offp_x + 0.22}] $sense_mid 3
+    hline m3 $pbias_via_x [expr {$offp_x + 0.42}] $gate_y 0.4
+    vline m3 [expr {$offp_x + 0.22}] $sense_mid [expr {$gate_y + 0.2}] 0.4
+
+    # Power-down nfets in one row: iref sink, vcas pull-down, tap column and inverter nfet
+    set off_y [expr {$strip_top - 1.8}]
+    set offi_x [expr {$sense_x + 0.56}]
+    set offc_x [expr {$sense_x + 2.36}]
+    set column_x0 [expr {$sense_x + 3.26}]
+    set column_x1 [expr {$column_x0 + 0.7}]
+    set enn_x [expr {$sense_x + 4.86}]
+    set enb_y [expr {$off_y + 1.7}]
+    nfet xmoffi 4 0.15 $offi_x $off_y sky130_fd_pr__nfet_01v8 2
+    nfet xmoffc 1 0.15 $offc_x $off_y
+    nfet xmenn 0.5 0.15 $enn_x $off_y
+    tap $column_x0 [expr {$off_y - 2.85}] $column_x1 [expr {$off_y + 1.3}]
+
+    # Join the iref sink's two gates round its left side
+    set ring_x [expr {$offi_x - 0.985}]
+    rect m1 [expr {$offi_x - 1.1}] [expr {$off_y - 1.39}] [expr {$offi_x - 0.095}] [expr {$off_y - 1.16}]
+    rect m1 [expr {$offi_x - 1.1}] [expr {$off_y - 1.39}] [expr {$offi_x - 0.87}] [expr {$enb_y + 0.16}]
+    rect m1 [expr {$offi_x - 1.1}] [expr {$off_y + 1.16}] [expr {$offi_x + 0.385}] [expr {$off_y + 1.39}]
+    via1 $ring_x $enb_y
+
+    # iref sink: middle stripe up to the top plate, outer stripes to vss on metal2
+    via1 $offi_x [expr {$off_y + 0.6}]
+    via2 $offi_x [expr {$off_y + 0.6}]
+    via3 $offi_x [expr {$off_y + 0.6}]
+    foreach stripe [list [expr {$offi_x - 0.48}] [expr {$offi_x + 0.48}] [expr {$offc_x + 0.22}]] {
+        via1 $stripe [expr {$off_y - 0.3}]
+    }
+    hline m2 [expr {$offi_x - 0.48}] [expr {$offc_x + 0.22}] [expr {$off_y - 0.3}] 0.3
+    rect m1 [expr {$offc_x + 0.105}] [expr {$off_y - 0.2}] $column_x0 [expr {$off_y + 0.2}]
+    rect m1 $column_x1 [expr {$off_y - 0.2}] [expr {$enn_x - 0.105}] [expr {$off_y + 0.2}]
+
+    # vcas pull-down drain up to the channel's vcas line
+    set offc_drain [expr {$offc_x - 0.22}]
+    stack $offc_drain [expr {$off_y + 0.25}] 3
+    vline m3 $offc_drain [expr {$off_y + 0.25}] $channel_vcas 0.5
+    hline m3 [expr {$sense_x - 0.5}] $offc_drain $channel_vcas 0.5
+    hline m1 [expr {$offc_x - 0.3}] [expr {$offc_x + 0.3}] [expr {$off_y - 0.775}] 0.23
+    rect m1 [expr {$offc_x - 0.145}] [expr {$off_y + 0.66}] [expr {$offc_x + 0.145}] [expr {$enb_y + 0.16}]
+    via1 $offc_x $enb_y
+
+    # enb from both inverter drains to the two pull-down gates
+    set enn_drain [expr {$enn_x + 0.22}]
+    via1 $enn_drain $off_y
+    vline m2 $enn_drain $off_y $enb_y 0.2
+    set enp_drain [expr {$enp_x + 0.22}]
+    via1 $enp_drain $sense_mid
+    vline m2 $enp_drain $sense_mid $enb_y 0.2
+    hline m2 $ring_x $enn_drain $enb_y 0.3
+
+    # Inverter nfet gate to en
+    set enn_gate [expr {$off_y + 0.525}]
+    hline m1 [expr {$enn_x - 0.3}] [expr {$enn_x + 0.3}] [expr {$off_y - 0.525}] 0.23
+    hline m1 [expr {$enn_x - 0.145}] [expr {$enn_x + 0.91}] $enn_gate 0.23
+    via1 [expr {$enn_x + 0.75}] $enn_gate
+    hline m2 [expr {$enn_x + 0.75}] $en_edge_x $enn_gate 0.3
+
+    # vss on metal3 from the plane, up beside the gate filter's right unit to the tap column
+    # The turn keeps 1.34 um from the unit's MIM, which Magic counts as unrelated metal3.
+    set vss_x0 [expr {$field_right - 1.6}]
+    set vss_x1 [expr {$field_right - 0.6}]
+    rect m3 $vss_x0 [expr {$strip_y + 0.5}] $vss_x1 [expr {$off_y - 1.2}]
+    rect m3 $column_x0 [expr {$off_y - 2.0}] $vss_x1 [expr {$off_y - 1.2}]
+    stack [expr {($column_x0 + $column_x1) / 2.0}] [expr {$off_y - 1.6}] 3
+
     # Label the ports in the schematic's order, and the probed inner nets
     set iref_left [expr {$feed_first - 0.3}]
     pin iref 1 m4 $iref_left [expr {$iref_y - 0.4}] [expr {$iref_left + 0.8}] [expr {$iref_y + 0.4}]
@@ -503,8 +617,10 @@ if {[catch {
     }
     set vcas_right [expr {4 * $pitch_x + $cascode_side - 1.0}]
     pin vcas 4 m4 [expr {$vcas_right - 0.8}] [expr {$vcas_y - 0.4}] $vcas_right [expr {$vcas_y + 0.4}]
-    pin vdd 5 m1 $mirror_x [expr {$mirror_y + 11.35}] [expr {$mirror_x + 1.0}] [expr {$mirror_y + 11.85}]
-    pin vss 6 m1 0 $tap_y 1.0 [expr {$tap_y + 0.7}]
+    set en_pin_y [expr {$off_y - 4.0}]
+    pin en 5 m2 [expr {$field_right - 0.8}] [expr {$en_pin_y - 0.4}] $field_right [expr {$en_pin_y + 0.4}]
+    pin vdd 6 m1 $mirror_x [expr {$mirror_y + 11.35}] [expr {$mirror_x + 1.0}] [expr {$mirror_y + 11.85}]
+    pin vss 7 m1 0 $tap_y 1.0 [expr {$tap_y + 0.7}]
     foreach {net x0 y0 x1 y1} [list \
         pbias [expr {$mirror_x + 10.0}] [expr {$drain_y - 0.25}] [expr {$mirror_x + 11.0}] [expr {$drain_y + 0.25}] \
         vraw [expr {$ps_x + 10.0}] [expr {$drain_y - 0.25}] [expr {$ps_x + 11.0}] [expr {$drain_y + 0.25}]] {
