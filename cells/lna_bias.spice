@@ -60,9 +60,10 @@ XMps vraw pbias vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=48 ad=69.6 as=72.5 
 
 * level shift to vcas
 * vcas stands this drop above a replica finger's gate voltage, so M1's Vds follows its Vgs.
-* With the LVT cascodes the drop is shorter than it was, which leaves the vcas source and M1
-* both about 0.1 V over their rows at 85 C and 1.62 V, with low and with high resistors.
-XRshift vraw nlevel vss sky130_fd_pr__res_high_po W=0.35 L=5.7
+* The drop moves about 0.1 V between high and low resistors. With the LVT cascodes both ends
+* have room at 85 C and 1.62 V: the vcas source about 0.11 V over abs(Vdsat) with high
+* resistors and M1 about 0.22 V over Vdsat with low ones, 0.06 and 0.07 V above their rows.
+XRshift vraw nlevel vss sky130_fd_pr__res_high_po W=0.35 L=6.9
 XMlevel nlevel nlevel nshift vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 
 * copy and level-shift source resistor, the replica's own at the same current

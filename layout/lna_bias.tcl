@@ -6,7 +6,7 @@ source layout/shapes.tcl
 # These must equal the W, L and l of cells/lna_bias.spice.
 set mirror_nf 48
 set feed_length 100
-set shift_length 5.7
+set shift_length 6.9
 set filter_length 2
 set damping_width 10
 set damping_length 2
