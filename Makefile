@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise stab tran startup stress p1db trim
+BENCHES := sp noise stab tran startup power_down stress p1db trim
 LAYOUTS := lna_core lna_cex_bank lna_tank_bank lna_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -44,7 +44,7 @@ def linear_minimum(folder, code, cells=CELLS):
         "Vdrv_n drv_n 0 dc 0 ac 0.5 180",
         "Rsrc_p drv_p src_p 50",
         "Rsrc_n drv_n src_n 50",
-        "Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 vdd vss lna",
+        "Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna",
         "Xmixer outp outn vss mixer_load",
         ".control",
         "set num_threads=1",

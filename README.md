@@ -187,26 +187,25 @@ You need these tools on the machine:
   NumPy, scikit-rf (its `se2gmm` does the mixed-mode conversion of the stability bench), pytest,
   KLayout's Python module (for the layout pictures) and Matplotlib (for the datasheet plots).
 
-Set up once in a fresh checkout, from the project's root, with `PDK_ROOT` set to the folder that
-holds sky130A. The first command makes the Python environment, which the benches' posts call by
-its path (`build/venv/bin/python`), and the second draws the four blocks into `build/layout`:
-
-    make venv
-    make layout
-
-After these two, every command below works in a fresh shell with nothing activated.
-
-The main job draws the blocks, then runs every bench of the amplifier at tt on the extracted
-blocks and prints S11, gain, NF, mu, the stress and headroom figures, the start-up figures, P1dB,
-power and the trimmed codes:
+A fresh checkout needs two commands, run from the project's root with `PDK_ROOT` set to the
+folder that holds sky130A. Each sets up what it uses: it makes the Python environment in
+`build/venv` from `requirements.txt` and draws the four blocks into `build/layout`. The main job
+runs every bench of the amplifier at tt on the extracted blocks and prints S11, gain, NF, mu,
+the stress and headroom figures, the start-up and power-down figures, P1dB, power and the
+trimmed codes:
 
     make sim
 
-The test command runs the Python tests, draws the blocks, runs `signoff run` on each
-configuration in `signoff/`, checks that every row that is not pending has a figure at each of
-its corners, and prints `signoff/pending`:
+The test command runs the Python tests, runs `signoff run` on each configuration in `signoff/`,
+checks that every row that is not pending has a figure at each of its corners and samples, and
+prints `signoff/pending`:
 
     make check
+
+A bare `signoff sim` command needs the same two steps first, which `make sim` has already done:
+`make venv` makes the environment that the benches' posts call by its path
+(`build/venv/bin/python`), and `make layout` draws the blocks. After them every command below
+works in a fresh shell with nothing activated.
 
 CI runs `bash .ci/run`, which checks for the machine's tools and calls both. One bench at one
 corner runs as `signoff sim signoff/lna.toml BENCH --corner tt`; a bench given
