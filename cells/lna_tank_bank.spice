@@ -1,5 +1,5 @@
 * poplna output tank bank
-.subckt lna_tank_bank outp outn tcm t0 t1 vdd vss
+.subckt lna_tank_bank outp outn tcm t0 t1 en vdd vss
 
 * fixed tank capacitance, about 0.70 pF across the outputs
 * Sized after extraction so that tt trims to code 2. The drawn bank's plate fringes and
@@ -31,14 +31,30 @@ XMs2b a2b t1 b2b vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=40 ad=11.6 as=12.18 
 XRha2b a2b h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 XRhb2b b2b h1 vss sky130_fd_pr__res_high_po W=0.35 L=20
 
-* bit inverters
-XMp0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enable inverter
+* minimum sizes, because enb drives only gates
+XMpe enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMne enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bit 0 gate, a NOR of t0 and enb
+* With en low t0b sits at vss, so the divider draws no current and no node floats.
+* series pfet six times the bit pfet, so that with en high it drops about 25 mV at the
+* divider's 45 uA and h0 stays within 2% of its level behind a plain inverter
+XMpg0 p0 enb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* bit pfet unchanged, as it sets the divider's drive
+XMp0 t0b t0 p0 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-downs at minimum width, because they only hold a static level
 XMn0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMng0 t0b enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bit 1 gate, sized as bit 0
+XMpg1 p1 enb vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMp1 t1b t1 p1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMng1 t1b enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold levels
-* Each inverter feeds a halving divider, so an off switch has its nodes near vdd/2: the
+* Each bit gate feeds a halving divider, so an off switch has its nodes near vdd/2: the
 * output swing then leaves every pair of its terminals inside the supply, with the gate
 * still 0.5 V or more below its nodes. An on switch has its nodes at vss. About 40 kohm
 * takes 45 uA per off bit; 1 pF holds the level against the swing coupled through the

@@ -30,6 +30,15 @@ set rail_x 19.1
 set rail_width 1.5
 set supply_x 21.5
 
+# Bit gates and the enable line
+# Heights run outwards from the unit as in proc bit.
+set series_x 5.1
+set series_u 13.1
+set pulldown_x -5.2
+set supply_u 12.0
+set enable_u 12.6
+set enable_x 21.1
+
 # Rows from the top
 # Bit 0 sits above unit 1 and bit 1 below unit 2, so no code or hold line passes another
 # unit. The fixed MIMs sit between the units as two halves of opposite orientation, so
@@ -89,6 +98,13 @@ proc high_po {name length count x y} {
     dict set params nx $count
     dict set params guard 0
     return [place sky130_fd_pr__res_high_po_0p35 $name $params $x $y]
+}
+
+# Paint a rectangle given by heights outwards from a unit's centre
+proc outward {layer x0 u0 x1 u1 y side} {
+    set y0 [expr {$y + $side * $u0}]
+    set y1 [expr {$y + $side * $u1}]
+    rect $layer $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
 }
 
 # Give the end contact of a high_po segment as its centre height
@@ -186,15 +202,16 @@ proc unit {index y side} {
     return $line
 }
 
-# Draw one bit: inverter, hold divider and hold MIM beside its units
-# Heights run outwards from the unit's centre (side 1 above, -1 below): the inverter at
-# 14 um, the vss bus at 15.2 to 15.7 um and the hold MIM's centre at 28.4 um. The
-# inverter's gates take the unit's gate bars. Returns the code pin's height.
+# Draw one bit: gate, hold divider and hold MIM beside its units
+# Heights run outwards from the unit's centre (side 1 above, -1 below): the bit devices at
+# 14 um, the vss bus at 15.2 to 15.7 um and the hold MIM's centre at 28.4 um. The bit
+# devices' gates take the unit's gate bars. Returns the code pin's height.
 proc bit {index y side} {
-    global gate_bar_x tap_x hold_side divider_length switch_reach supply_x
+    global gate_bar_x tap_x hold_side divider_length switch_reach supply_x \
+        series_x series_u pulldown_x supply_u enable_u enable_x
     set at [list apply {{y side u} {expr {$y + $side * $u}}} $y $side]
 
-    # Inverter, n device left of the axis, p device in its well right of it
+    # Bit devices, n device left of the axis, p device in its well right of it
     set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set params w 0.5
     dict set params l 0.15
@@ -216,7 +233,7 @@ proc bit {index y side} {
         rect m1 [expr {min($link, $edge)}] [expr {$pad - 0.115}] [expr {max($link, $edge)}] [expr {$pad + 0.115}]
     }
 
-    # Tie the n source to the unit's tap and the well to the p source
+    # Tie the n source to the unit's tap
     set tap_top [{*}$at 11.8]
     set tap_bend [{*}$at 11.6]
     set stripe [{*}$at 14.0]
@@ -226,7 +243,6 @@ proc bit {index y side} {
     rect m1 -4.2 [expr {min($bus_near, $tap_bend)}] -3.9 [expr {max($bus_near, $tap_bend)}]
     rect m1 -4.2 [expr {min($tap_top, $tap_bend)}] [expr {-$tap_x}] [expr {max($tap_top, $tap_bend)}]
     rect m1 [expr {-$tap_x - 0.5}] [expr {min($bar, $tap_top)}] [expr {-$tap_x}] [expr {max($bar, $tap_top)}]
-    rect li 3.45 [expr {$stripe - 0.1}] 3.95 [expr {$stripe + 0.1}]
 
     # Widen the unused near gate contacts to the least metal1 area
     foreach {x reach} {-3.2 0.525 3.2 0.82} {
@@ -241,10 +257,62 @@ proc bit {index y side} {
     rect m2 -15.575 [expr {$drain - 0.16}] 3.14 [expr {$drain + 0.16}]
     label_net t${index}b m2 -8.0 $drain
 
-    # Take the p source out to the supply rail
+    # Series pfet in the bit pfet's well, without a ring of its own
+    # A ring would come within 0.525 um of the hold resistors' implant. The bit pfet's
+    # ring, once tied to the left series source instead of its own, holds the well at vdd.
+    set params [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set params w 3
+    dict set params nf 2
+    dict set params l 0.15
+    dict set params guard 0
+    place sky130_fd_pr__pfet_01v8 xmpg$index $params $series_x [{*}$at $series_u]
+    outward nwell 2.145 [expr {$series_u - 2.0}] [expr {$series_x + 0.805}] 15.595 $y $side
+    set low [expr {$series_u - 0.1}]
+    set high [expr {$series_u + 0.1}]
+    outward li 4.0 $low [expr {$series_x - 0.5}] $high $y $side
+
+    # Take the series sources out to the supply rail
+    set source [{*}$at $supply_u]
+    via1 [expr {$series_x - 0.48}] $source
+    via1 [expr {$series_x + 0.48}] $source
+    rect m2 [expr {$series_x - 0.64}] [expr {$source - 0.16}] [expr {$supply_x + 1.0}] [expr {$source + 0.16}]
+
+    # Join the p source to the series drain
     set source [{*}$at 14.28]
     via1 3.42 $source
-    rect m2 3.26 [expr {$source - 0.16}] [expr {$supply_x + 1.0}] [expr {$source + 0.16}]
+    via1 $series_x $source
+    rect m2 3.26 [expr {$source - 0.16}] [expr {$series_x + 0.16}] [expr {$source + 0.16}]
+
+    # Take the series gates round the right source, one contact above and one below
+    # The bars span both contact positions, because the generated cell is not mirrored
+    # with the bit.
+    set top [expr {$series_u + 1.82}]
+    set bottom [expr {$series_u - 1.82}]
+    set right [expr {$series_x + 1.69}]
+    foreach u [list $top $bottom] {
+        outward m1 [expr {$series_x - 0.385}] [expr {$u - 0.115}] $right [expr {$u + 0.115}] $y $side
+    }
+    outward m1 [expr {$right - 0.23}] [expr {$bottom - 0.115}] $right [expr {$top + 0.115}] $y $side
+
+    # Pull-down left of the bit nfet, source to the vss bus
+    set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set params w 0.5
+    dict set params l 0.15
+    dict set params guard 0
+    place sky130_fd_pr__nfet_01v8 xmng$index $params $pulldown_x [{*}$at 14.0]
+    set x [expr {$pulldown_x - 0.22}]
+    outward m1 [expr {$x - 0.78}] 13.85 [expr {$x + 0.115}] 14.15 $y $side
+    outward m1 [expr {$x - 0.78}] 13.85 [expr {$x - 0.48}] 15.45 $y $side
+    via1 [expr {$pulldown_x + 0.22}] [{*}$at 14.0]
+    outward m1 [expr {$pulldown_x - 0.3}] 14.41 [expr {$pulldown_x + 0.3}] 14.64 $y $side
+
+    # Run enb across the bit on metal2 to both gating gates
+    set line [{*}$at $enable_u]
+    rect m2 [expr {$pulldown_x - 0.16}] [expr {$line - 0.16}] [expr {$enable_x + 0.16}] [expr {$line + 0.16}]
+    via1 $enable_x $line
+    via1 [expr {$right - 0.115}] $line
+    via1 $pulldown_x $line
+    outward m1 [expr {$pulldown_x - 0.115}] $enable_u [expr {$pulldown_x + 0.115}] 13.475 $y $side
 
     # Hold MIM on the axis, bottom plate to a tap on its right
     set plate [{*}$at 28.4]
@@ -338,6 +406,43 @@ if {[catch {
     rect via1 14.6 [expr {$supply_head - 0.5}] 18.4 [expr {$supply_head + 0.5}]
     rect m2 14.5 [expr {$supply_head - 0.6}] [expr {$supply_x + 1.0}] [expr {$supply_head + 0.6}]
 
+    # Enable inverter right of the first hold MIM, n device in a tap ring of its own
+    set y [expr {$row_unit1 + 18.0}]
+    set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set params w 0.5
+    dict set params l 0.15
+    place sky130_fd_pr__nfet_01v8 xmne $params 15.2 $y
+    set params [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set params w 1
+    dict set params l 0.15
+    place sky130_fd_pr__pfet_01v8 xmpe $params 18.3 $y
+
+    # Tie the n source to its ring and to the hold MIM's tap
+    rect li 14.4 [expr {$y - 0.1}] 14.9 [expr {$y + 0.1}]
+    rect m1 12.9 [expr {$y - 0.15}] 14.98 [expr {$y + 0.15}]
+
+    # Tie the p source to its ring and take it to the supply rail
+    rect li 18.55 [expr {$y - 0.1}] 19.05 [expr {$y + 0.1}]
+    via1 18.52 [expr {$y + 0.28}]
+    rect m2 18.36 [expr {$y + 0.12}] [expr {$supply_x + 1.0}] [expr {$y + 0.44}]
+
+    # Join the drains and take enb down the right side to both bits
+    rect m1 15.305 [expr {$y - 0.15}] 18.195 [expr {$y + 0.15}]
+    via1 18.08 [expr {$y - 0.28}]
+    rect m2 17.92 [expr {$y - 0.44}] [expr {$enable_x + 0.16}] [expr {$y - 0.12}]
+    via1 $enable_x [expr {$y - 0.28}]
+    set x0 [expr {$enable_x - 0.15}]
+    rect m1 $x0 [expr {$row_unit2b - $enable_u - 0.16}] [expr {$x0 + 0.3}] [expr {$y - 0.12}]
+
+    # Join the gates below the devices
+    set en_y [expr {$y - 1.6}]
+    rect m1 15.085 $en_y 15.315 [expr {$y - 0.5}]
+    rect m1 18.185 $en_y 18.415 [expr {$y - 0.82}]
+
+    # Widen the unused upper gate contacts to the least metal1 area
+    rect m1 14.9 [expr {$y + 0.41}] 15.5 [expr {$y + 0.64}]
+    rect m1 18.0 [expr {$y + 0.705}] 18.6 [expr {$y + 0.935}]
+
     # Supply rails on both sides, joined above the first bit
     set supply_top [expr {$row_unit1 + 41.5}]
     set supply_bottom [expr {$row_unit2b - 14.44}]
@@ -353,9 +458,10 @@ if {[catch {
     set x [expr {-$gate_bar_x - 0.23}]
     pin t0 4 m1 $x [expr {$pin0 - 0.5}] [expr {-$gate_bar_x}] [expr {$pin0 + 0.5}]
     pin t1 5 m1 $x [expr {$pin1 - 0.5}] [expr {-$gate_bar_x}] [expr {$pin1 + 0.5}]
+    pin en 6 m1 15.085 $en_y 18.415 [expr {$en_y + 0.23}]
     set y $row_fixed_n
-    pin vdd 6 m2 $supply_x [expr {$y - 0.5}] [expr {$supply_x + 1.0}] [expr {$y + 0.5}]
-    pin vss 7 m1 [expr {-$tap_x - 0.5}] [expr {$row_unit1 - 0.5}] [expr {-$tap_x}] [expr {$row_unit1 + 0.5}]
+    pin vdd 7 m2 $supply_x [expr {$y - 0.5}] [expr {$supply_x + 1.0}] [expr {$y + 0.5}]
+    pin vss 8 m1 [expr {-$tap_x - 0.5}] [expr {$row_unit1 - 0.5}] [expr {-$tap_x}] [expr {$row_unit1 + 0.5}]
 
     # Write the GDS, then check it
     write_checked lna_tank_bank
