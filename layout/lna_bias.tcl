@@ -312,9 +312,11 @@ if {[catch {
         via1 $right [expr {$inner_y - 0.75}]
         vline m2 $right [expr {$inner_y - 0.75}] [expr {$column < 2 ? $nsrc_y : $nshift_y}] 0.2
     }
-    foreach column {2 4} {
+    # Label each leg's joint, because the stress bench probes it by name
+    foreach column {2 4} net {ncopy1 ncopy2} {
         set right [expr {[lindex $x $column] + 0.105}]
         rect m1 $right [expr {$inner_y - 0.3}] [expr {$right + $column_pitch - 0.21}] [expr {$inner_y + 0.3}]
+        label $net c m1
     }
     foreach column {0 1 2 6} {
         set left [expr {[lindex $x $column] - 0.22}]
