@@ -374,12 +374,111 @@ blocks drawn and extracted, unless a row says otherwise.
        same estimates.
      - ``model_s11_fmin`` and ``cex_code`` at every corner.
 
+Review of the drawn blocks and of the plan for power-down and the macro
+-----------------------------------------------------------------------
+
+The landed IP with all four blocks drawn (commit 779f21c) was read as netlists and layouts and
+rerun outside CI: held codes at -40 and 85 C, supply and reference ramps and dips, the reference
+off, 20 mismatch samples of ``tran`` and ``startup`` at ss_hot and at ss, 85 C, 1.62 V with low
+passives, mu from 10 MHz to 40 GHz, the stress pairs, and NF by a second method. R7-1 to R7-3
+come from those runs. A further reviewer then read the plan for power-down, the bias under
+mismatch, the macro and the RF views (R8-1 to R8-5). R8-2 concerns the macro, which is not
+drawn yet.
+
+The "after" figures come from ``signoff run signoff/lna.toml`` at commit 79785ad (2026-12-25),
+with all four blocks drawn and extracted and four corners, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R7-1
+     - The IP had no off state: with the reference off it drew 65, 56 and 183 uA at tt, ss_hot
+       and ff_cold, because the start-up device held the vcas branch on and each low tank bit's
+       hold divider drew about 45 uA.
+     - high
+     - A pin ``en``. Low, it pulls the mirror's PMOS gate to vdd, vcas and the replica's gate to
+       vss (so the gate feeds turn the input devices off), opens the start-up device's source,
+       and turns each tank bit's inverter into a NOR with the inverted enable, so its divider
+       sits at vss. A few transistors in ``lna_bias`` and ``lna_tank_bank``, drawn with them.
+     - Own rows ``off_current`` (0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and
+       ss_hot_rc_low; 1 uA limit) and ``wakeup`` (0.76, 0.25, 2.09 and 0.16%; 3% limit) from
+       ``benches/power_down.spice``; ``make crossings`` (0.099 uA or less, ff at 85 C and
+       1.98 V); the planted fault ``fault_tank_divider_gating`` (31 to 51 uA, caught by
+       ``off_current``); each leaf's own off-current row.
+   * - R7-2
+     - The bias rows held only at the nominal device. Over 20 mismatch samples the vcas source
+       fell to 0.009 V over abs(Vdsat) at ss_hot and M1 to 0.111 V over Vdsat at the low-passive
+       crossing, because vcas spread about 25 mV (one sigma) from a single-finger copy and moved
+       about 0.1 V with the resistor corner.
+     - high
+     - LVT cascodes in the core and the replica (about 0.1 V less Vgs, so the stack has room for
+       both ends of the resistor corner), the copy as four replica fingers in two stacked legs
+       (half a finger's mismatch), and a 6.9 um level shift that balances the two ends. The low
+       passive crossing is a fourth sign-off corner, ``ss_hot_rc_low``. Six attempts are in the
+       failure notes.
+     - Sampled rows ``vcas_source_margin_mismatch`` at ss_hot (0.068 to 0.123 V, 0.05 V limit)
+       and ``headroom_mismatch`` at ss_hot_rc_low (0.209 to 0.250 V, 0.15 V limit), 8 samples
+       each; nominal ``vcas_source_margin`` 0.109 V and ``headroom`` 0.218 V at their worst
+       corners; ``make crossings`` (least headroom 0.297 V, least vcas source margin 0.124 V).
+   * - R7-3
+     - The bias block's comment said that the start-up inverter draws no current once biased;
+       its PMOS draws 2.6 uA at ff_cold.
+     - low
+     - The comment says what it draws.
+     - ``cells/lna_bias.spice``.
+   * - R8-1
+     - A 1/8 replica on the same 125 uA reference sets 1.0 mA per side, and every row written
+       against 12 times iref reads 33% off; added fingers at the replica's density add 62.5 uA
+       each.
+     - high
+     - The replica stays at 1/12 with the 125 uA reference. The four copy fingers carry what one
+       finger did, about 56 uA at tt, so the power stays under budget.
+     - ``core_current`` (0.85, 0.40, 2.14 and 0.20%) and ``power`` at tt (5.90 mW against
+       5.92 mW before).
+   * - R8-2
+     - Listing the drawn macro was expected to hide the leaves' layouts from the model's block
+       runs. Not a fault: a command bench gets each listed cell's own extraction.
+     - none
+     - None needed. The macro is not drawn yet, so there is nothing to check.
+     - Open with the macro: ``trim`` on the macro and its ``cells.spice``.
+   * - R8-3
+     - A sampled core-current row at 6% would sit at a coin flip, and a sampled headroom row at
+       ss_hot passes on the old circuit; the failing case is the low-passive crossing.
+     - medium
+     - The core current's spread is a printed figure, not a row: ``tran`` prints the signed
+       error. The headroom row is sampled at ss_hot_rc_low.
+     - ``tran.core_current_signed_error_pct`` over the samples: sigma 2.84% at ss_hot (-3.3 to
+       +5.1%) and 3.03% at ss_hot_rc_low, in the datasheet; ``headroom_mismatch``.
+   * - R8-4
+     - With LVT cascodes and the input gates held near 1 V while off, an LVT device per side
+       would stand against vdd and leak 0.3 to 1.5 uA at ff, 85 C, 1.98 V.
+     - medium
+     - The input devices are off too: the replica's gate goes to vss with ``en`` low, and the
+       100 kohm feeds pull the input gates low.
+     - ``off_current`` in ``make crossings``: 0.089 uA with the reference on and 0.099 uA with it
+       off at ff_hot_1v98.
+   * - R8-5
+     - A pull-down device on ``inp`` or ``inn`` while off would see the gate's RF swing above its
+       own gate, 0.11 to 0.13 V over the supply at -22 dBm.
+     - medium
+     - No MOS terminal is added on the RF gates; they are pulled low through the feeds from the
+       ``iref`` side.
+     - ``stress`` with ``en`` low at -22 dBm, run outside CI (``signoff sim signoff/lna.toml
+       stress --corner tt,ff_cold --at en_on=0`` at commit 79785ad): +0.0068 and +0.0072 V over
+       the supply, a recorded figure.
+
 Planted faults
 --------------
 
 The architecture's table of planted faults, as the faults now stand. Each is caught by the faults
-check of ``signoff run`` (run at commit 1d2a51f for ``lna``; ``signoff run
-signoff/lna_cex_bank.toml`` at commit 651d2fa for the layout fault).
+check of ``signoff run`` (run at commit 79785ad for ``lna`` and for ``signoff run
+signoff/lna_cex_bank.toml``, whose layout fault it holds).
 
 .. list-table::
    :header-rows: 1
@@ -391,11 +490,17 @@ signoff/lna_cex_bank.toml`` at commit 651d2fa for the layout fault).
    * - Both gate feeds of the bias block drawn 0.51 um long in place of 100 um
      - ``signoff/faults/bias_resistor.patch``: ``cells/lna_bias.spice`` and
        ``layout/lna_bias.tcl``, rebuilt by ``make layout``
-     - ``spec:nf`` at ss_hot (NF 4.86 dB). The architecture's table expected a feed 1 um long to
-       read about 5.3 dB at tt and S11 of -11 to -12 dB, taking it as about 1 kohm; with its two
+     - ``spec:nf`` at ss_hot and ss_hot_rc_low (NF 4.83 and 5.29 dB). The architecture's table
+       expected a feed 1 um long to read about 5.3 dB at tt and S11 of -11 to -12 dB, taking it as about 1 kohm; with its two
        heads it is about 1.9 kohm, and it read 3.78 dB at tt and 4.43 dB at ss_hot, which fails
        only the stretch row. The row stays ``spec:nf``; the slip is the shortest feed that the
        rules pass.
+   * - The tank bank's divider gating left out: each bit's enable devices tied off, so the bit
+       inverters drive their hold dividers whatever ``en`` does
+     - ``signoff/faults/tank_divider_gating.patch``: ``cells/lna_tank_bank.spice`` and
+       ``layout/lna_tank_bank.tcl``, rebuilt by ``make layout``
+     - ``spec:off_current`` at every corner (39.7, 31.0, 51.1 and 39.6 uA at tt, ss_hot, ff_cold
+       and ss_hot_rc_low, with bit 0 low at tank code 2)
    * - C_ex bank units 1 and 4 swapped
      - ``signoff/faults/cex_units_swapped.patch``: ``cells/lna_cex_bank.spice`` and
        ``layout/lna_cex_bank.tcl``, rebuilt by ``make layout``

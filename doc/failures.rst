@@ -290,7 +290,14 @@ of ``tran`` with 8 samples at ss_hot and ss_hot_rc_low, or of the bias block's o
 6. The copy as four replica fingers, two legs of two in series, which carry about what one
    finger carries with half its mismatch: the range of vcas over the bias block's samples fell
    from 68 to 49 mV. This is the design, with the LVT cascodes in the core and the replica, the
-   copy's cascode on ``nfet_01v8`` and a 5.7 um level shift.
+   copy's cascode on ``nfet_01v8`` and a level shift chosen last.
+
+With the stacked copy the copy current fell a little, so a 5.7 um level shift left vcas too low:
+at ss_hot_rc_low one sample read M1 0.133 V over Vdsat while the vcas source kept 0.153 V or more
+at ss_hot. At 6.6 um the worst samples read 0.104 and 0.170 V, and at 6.9 um 0.088 and 0.181 V,
+which leaves both rows about equally clear (schematic runs). Drawn and extracted, ``signoff run
+signoff/lna.toml`` at commit 79785ad reads the vcas source 0.068 to 0.123 V at ss_hot and M1
+0.209 to 0.250 V at ss_hot_rc_low over the 8 samples.
 
 A sensing device of M1's full width in place of the 2 um one changed the sampled headroom by under
 5 mV, so the spread is the circuit's and not the bench's.
