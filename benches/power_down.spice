@@ -49,8 +49,10 @@ if error_n > wake_error
   let wake_error = error_n
 end
 
-* time from en rising to the p side's current within 3% of 12 times the reference
-let within = 0.97 * 12 * reference
+* time from en rising to the p side's current within 3% of its value at the end
+* Its end value, not 12 times the reference, so that a mismatch sample whose copy sits a few
+* percent low still has a settling time.
+let within = 0.97 * core_p
 meas tran settled when i(l.xlna.xls_p.l1)=$&within rise=last
 let settle_us = 1e6 * (settled - 6u)
 let off_on_ua = 1e6 * abs(supply_on)
