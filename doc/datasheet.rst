@@ -54,7 +54,9 @@ If your reference stays on while the IP is off, the ``iref`` pin sinks it to vss
 to 35 mV. If you switch the reference off too, the pin falls to vss through the device that
 sinks it. Either way the pin stays between vss and vdd.
 
-The ``power_down`` deck holds ``en`` low for 5 us and raises it again, with the codes at 3 and 2:
+The ``power_down`` deck holds ``en`` low for 5 us and raises it again, with the codes at 3 and 2.
+The settling time is to within 3% of the core current's final value, from the deck at commit
+960b1ab; the other figures are the sign-off run's.
 
 =====================================================  ==========  ========  ========  ========  =============
 Figure                                                 Limit       tt        ss_hot    ff_cold   ss_hot_rc_low
@@ -63,7 +65,7 @@ vdd pin current with ``en`` low, reference on (uA)                 0.031     0.0
 vdd pin current with ``en`` low, reference off (uA)                0.0078    0.0073    0.00004   0.0017
 Off current, worst of the two (uA)                     1 max       0.031     0.0073    0.0022    0.034
 Core current error 10 us after ``en`` rises (%)        3 max       0.76      0.25      2.09      0.16
-Time to within 3% after ``en`` rises (us)                          5.3       6.0       4.3       4.7
+Time to within 3% after ``en`` rises (us)                          5.5       6.1       4.8       4.7
 ``iref`` pin with ``en`` low, reference on (mV)                    25        35        17        35
 =====================================================  ==========  ========  ========  ========  =============
 
@@ -74,6 +76,12 @@ after ``en`` rises (``doc/crossings.rst``). Held off under a -22 dBm tone, no MO
 the supply plus 0.0068 V (tt) or 0.0072 V (ff_cold) across two of its terminals (``signoff sim
 signoff/lna.toml stress --corner tt,ff_cold --at en_on=0`` at commit 79785ad), so the IP stands
 the same input off as on.
+
+Over 8 mismatch samples at tt, ff_cold and ss_hot_rc_low (the deck with sampled copies of its
+rows, run outside CI at commit 960b1ab), the off current stays at 0.034 uA or less and the
+settling time moves by under 0.1 us. The core current at the end of the wake-up then lies up to
+7.9% from 12 times the reference (ff_cold), which is the core current's own mismatch spread, the
+same as in steady operation (section Performance).
 
 Performance
 -----------

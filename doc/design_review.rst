@@ -410,7 +410,9 @@ with all four blocks drawn and extracted and four corners, unless a row says oth
        ss_hot_rc_low; 1 uA limit) and ``wakeup`` (0.76, 0.25, 2.09 and 0.16%; 3% limit) from
        ``benches/power_down.spice``; ``make crossings`` (0.099 uA or less, ff at 85 C and
        1.98 V); the planted fault ``fault_tank_divider_gating`` (31 to 51 uA, caught by
-       ``off_current``); each leaf's own off-current row.
+       ``off_current``); each leaf's own off-current row; 8 mismatch samples at tt, ff_cold and
+       ss_hot_rc_low outside CI at commit 960b1ab (off current 0.034 uA or less; the wake-up error
+       follows the core current's own mismatch spread, up to 7.9%).
    * - R7-2
      - The bias rows held only at the nominal device. Over 20 mismatch samples the vcas source
        fell to 0.009 V over abs(Vdsat) at ss_hot and M1 to 0.111 V over Vdsat at the low-passive

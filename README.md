@@ -119,9 +119,17 @@ core current comes within 3% 4.8 to 6.2 us after the reference arrives, most of 
 
 The `power_down` deck starts biased, holds `en` low from 1 us to 6 us, then raises it again. The
 off current is read at the end of the off window, with the reference on (0.0022 to 0.034 uA) and
-in a second run with it off (0.00004 to 0.0078 uA). The core current comes within 3% 4.3 to
-6.0 us after `en` rises, again mostly the DC blocks charging. While the IP is off with the
-reference on, the `iref` pin sinks the reference to vss at 17 to 35 mV.
+in a second run with it off (0.00004 to 0.0078 uA). The core current comes within 3% of its
+final value 4.7 to 6.1 us after `en` rises, again mostly the DC blocks charging (the deck at
+commit 960b1ab, which times the settling to that final value; the rows are unchanged). While
+the IP is off with the reference on, the `iref` pin sinks the reference to vss at 17 to 35 mV.
+
+Over 8 mismatch samples at tt, ff_cold and ss_hot_rc_low (the `power_down` deck with sampled
+copies of its rows, run outside CI at commit 960b1ab) the off current stays at 0.034 uA or less
+and the settling time moves by under 0.1 us. The core current 10 us after `en` rises then lies
+up to 7.9% from 12 times `iref` (ff_cold), which is the core current's own mismatch spread at
+the end of the run, the same spread as in `tran`; the `wakeup` row is held at the nominal
+device, as `core_current` is.
 
 The trim search chose these codes in that run:
 
@@ -253,7 +261,7 @@ ports, trim procedure, the model, noise, power and layout.
 | iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin is the replica's gate and sits at 0.97 to 1.01 V over the four corners (`tran.iref_v` in the run above) and 0.91 to 1.05 V over the crossings (`doc/crossings.rst`), so the source feeding it keeps at least 0.56 V at 1.62 V; with `en` low it sinks the reference to vss at 17 to 35 mV |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
 | tank0, tank1 | input | tank trim code, binary, tank0 the LSB; static CMOS levels |
-| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2) and 23.6 to 23.9 fF of input capacitance over the three lock corners; with it low the vdd pin draws 0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.099 uA or less over the crossings; after it rises the core current comes within 3% of 12 times `iref` in 5.3, 6.0, 4.3 and 4.7 us at the same corners |
+| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2) and 23.6 to 23.9 fF of input capacitance over the three lock corners; with it low the vdd pin draws 0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.099 uA or less over the crossings; after it rises the core current settles within 3% of its final value in 5.5, 6.1, 4.8 and 4.7 us at the same corners and ends within 0.76, 0.25, 2.09 and 0.16% of 12 times `iref` |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
