@@ -45,7 +45,7 @@ and gates nothing here.
 Results
 -------
 
-These results come from ``python3 -m lna.crossings``, run on 2026-12-25 at commit 79785ad. For
+These results come from ``python3 -m lna.crossings``, run on 2026-12-25 at commit 960b1ab. For
 each corner it ran ``signoff sim crossings/lna.toml sp tran stress noise startup power_down
 --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER``. The netlists, as ``signoff
 sim`` reports them: Configured netlists.
@@ -226,10 +226,10 @@ power_down.off_current_reference_off_ua           0.0034896              0.05480
 power_down.off_current_reference_on_ua            0.0029286              0.072006                0.088879                0.016343                0.002966                0.038566                0.014736                0.0030513
 power_down.pin_off                                0.023617               0.030501                0.025417                0.02608                 0.023758                0.033014                0.029495                0.017328
 power_down.reference                              0.00011767             0.00013033              0.00013031              0.00012395              0.00012407              0.00011771              0.00011784              0.00013024
-power_down.settled                                1.1896e-05             1.0727e-05              1.0491e-05              1.1326e-05              1.1159e-05              1.1539e-05              1.1354e-05              1.1647e-05
+power_down.settled                                1.199e-05              1.0954e-05              1.0963e-05              1.1541e-05              1.1433e-05              1.1672e-05              1.1557e-05              1.22e-05
 power_down.supply_off                             -3.4896e-09            -5.4803e-08             -9.8716e-08             -2.0766e-09             1.1211e-09              -3.1385e-08             -3.2349e-09             -3.0786e-09
 power_down.supply_on                              2.9286e-09             -7.2006e-08             -8.8879e-08             1.6343e-08              -2.966e-09              -3.8566e-08             1.4736e-08              -3.0513e-09
-power_down.wakeup_settle_us                       5.8964                 4.7269                  4.4912                  5.3258                  5.1594                  5.5391                  5.3535                  5.6474
+power_down.wakeup_settle_us                       5.9898                 4.9536                  4.963                   5.5408                  5.4334                  5.6719                  5.5575                  6.2001
 sp.cex_code                                       2                      5                       5                       3                       3                       3                       3                       3
 sp.cex_code_at_end                                0                      0                       0                       0                       0                       0                       0                       0
 sp.received_db                                    16.83                  15.513                  15.694                  16.322                  16.561                  15.616                  15.882                  16.895

@@ -144,7 +144,7 @@ No C_ex code sits at 0 or 7. The tank sits on its top code at ff_cold and ss_hot
 the low MIM corner leaves the tank highest; the gain there is 22.1 and 20.4 dB.
 `make crossings` runs the shortest benches at eight more corners (the skewed processes, slow and
 cold, fast and hot at both supply ends, and fast devices with high passives); every row holds
-there, and `doc/crossings.rst` gives each figure and its run (commit 79785ad). The least headroom
+there, and `doc/crossings.rst` gives each figure and its run (commit 960b1ab). The least headroom
 there is 0.297 V (fs, 85 C, 1.62 V), the largest off current 0.099 uA (ff, 85 C, 1.98 V, reference
 off) and the largest core current error 1.99% (ff, -40 C, 1.98 V, high passives).
 
