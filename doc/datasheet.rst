@@ -72,10 +72,10 @@ Time to within 3% after ``en`` rises (us)                          5.5       6.1
 The leakage is largest at the fast, hot, high-supply end, which no sign-off corner holds:
 ``make crossings`` runs the same deck at eight more corners, and the off current there is
 0.099 uA or less (ff, 85 C, 1.98 V, reference off), with the core current within 3% of its
-final value 5.0 to 6.2 us after ``en`` rises (``doc/crossings.rst``, commit 960b1ab). Held off under a -22 dBm tone, no MOS has more than
-the supply plus 0.0068 V (tt) or 0.0072 V (ff_cold) across two of its terminals (``signoff sim
-signoff/lna.toml stress --corner tt,ff_cold --at en_on=0`` at commit 79785ad), so the IP stands
-the same input off as on.
+final value 5.0 to 6.2 us after ``en`` rises (``doc/crossings.rst``, commit 960b1ab). Held off
+under a -22 dBm tone, no MOS has more than the supply plus 0.0068 V (tt) or 0.0072 V (ff_cold)
+across two of its terminals (``signoff sim signoff/lna.toml stress --corner tt,ff_cold --at
+en_on=0`` at commit 79785ad), so the IP stands the same input off as on.
 
 Over 8 mismatch samples at tt, ff_cold and ss_hot_rc_low (the deck with sampled copies of its
 rows, run outside CI at commit 960b1ab), the off current stays at 0.034 uA or less and the
