@@ -139,7 +139,8 @@ tank0, tank1      input       Tank code, binary, tank0 the LSB, static CMOS leve
 en                input       Enable, high = on, a static CMOS level. The threshold is 0.84
                               to 0.91 V (about vdd/2) and the input capacitance 23.6 to
                               23.9 fF at the three lock corners, both leaves' pins with their
-                              extracted wiring.
+                              extracted wiring (a one-off ngspice run of the extracted
+                              leaves at commit 79785ad, not a committed bench).
 vdd               supply      1.62 to 1.98 V.
 vss               ground
 ================  ==========  ==============================================================

@@ -301,3 +301,22 @@ signoff/lna.toml`` at commit 79785ad reads the vcas source 0.068 to 0.123 V at s
 
 A sensing device of M1's full width in place of the 2 um one changed the sampled headroom by under
 5 mV, so the spread is the circuit's and not the bench's.
+
+Stress probes on unlabelled nets
+--------------------------------
+
+The first ``signoff run signoff/lna.toml`` with the stacked copy (2026-12-25) read the
+``overstress`` and ``cascode_margin`` rows as not measured. The stress pair list probes every MOS
+terminal net by name, and the joints between the copy's stacked fingers (``ncopy1``,
+``ncopy2``) had no label in the layout, so the extracted netlist named them otherwise and the
+probes found no vector. Both joints are now labelled in ``layout/lna_bias.tcl``, and every inner
+net that a deck probes was checked against the four blocks' extracted netlists.
+
+Wake-up timing under mismatch
+-----------------------------
+
+The first ``power_down`` deck timed the wake-up to 97% of 12 times the reference. Run with
+sampled copies of its rows outside CI (2026-12-25), 3 of 24 samples never reached that level,
+because their core current settles a few percent low, so the measure failed and took the off
+current of the same run with it. The deck now times the wake-up to 97% of the core current's own
+value at the end of the run, as the start-up deck does, and every sample reports both figures.

@@ -261,7 +261,7 @@ ports, trim procedure, the model, noise, power and layout.
 | iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin is the replica's gate and sits at 0.97 to 1.01 V over the four corners (`tran.iref_v` in the run above) and 0.91 to 1.05 V over the crossings (`doc/crossings.rst`), so the source feeding it keeps at least 0.56 V at 1.62 V; with `en` low it sinks the reference to vss at 17 to 35 mV |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
 | tank0, tank1 | input | tank trim code, binary, tank0 the LSB; static CMOS levels |
-| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2) and 23.6 to 23.9 fF of input capacitance over the three lock corners; with it low the vdd pin draws 0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.099 uA or less over the crossings; after it rises the core current settles within 3% of its final value in 5.5, 6.1, 4.8 and 4.7 us at the same corners and ends within 0.76, 0.25, 2.09 and 0.16% of 12 times `iref` |
+| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2) and 23.6 to 23.9 fF of input capacitance over the three lock corners (a one-off ngspice run of both extracted leaves at commit 79785ad: a DC sweep of `en` and a 1 MHz AC run, not a committed bench); with it low the vdd pin draws 0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.099 uA or less over the crossings; after it rises the core current settles within 3% of its final value in 5.5, 6.1, 4.8 and 4.7 us at the same corners and ends within 0.76, 0.25, 2.09 and 0.16% of 12 times `iref` |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 
