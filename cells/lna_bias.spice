@@ -92,12 +92,12 @@ XMstarten nstarten en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as
 * power-down
 * With en low the mirror's gate goes to vdd, vcas to vss and the replica's gate to vss, so
 * every branch is off and the gate feeds pull the input devices' gates low. The reference,
-* if it stays on, is sunk to vss at about 0.1 V.
+* if it stays on, is sunk to vss at 35 mV or less.
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMoffp pbias en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffc vcas enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 um sinks 131 uA at 0.1 V or less with 1.62 V on its gate
+* 4 um sinks 131 uA at 35 mV or less with 1.62 V on its gate
 XMoffi iref enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * cascode gate filter
