@@ -1,6 +1,6 @@
 * poplna board model
 * The decks connect their 50 ohm sources (or ports) to src_p and src_n, the supply source to
-* vsup and the reference source to vref, because {vdd} and {iref_scale} must stand in the deck.
+* vsup and the reference source from vref to iref_src, because {vdd} and {iref_scale} must stand in the deck.
 
 * L_G from the sizing (python3 -m lna.sizing)
 * rgate is the 5 ohm bound on the input device's gate resistance, above the 3.8 ohm that
@@ -20,14 +20,19 @@ Rg_p gate_p inp {rgate}
 Rg_n gate_n inn {rgate}
 
 * bond wires, 1 nH and 0.1 ohm each
+* vss_rf has its own pin and bond, which carries the core's common-mode current and the
+* substrate current of the core and the C_ex banks apart from the pad's and mixer's return.
 Lbond_vdd vsup bvdd 1n
 Rbond_vdd bvdd vdd 0.1
 Lbond_vss 0 bvss 1n
 Rbond_vss bvss vss 0.1
+Lbond_vss_rf 0 bvss_rf 1n
+Rbond_vss_rf bvss_rf vss_rf 0.1
 
-* reference current source impedance
-Rref iref vss 1meg
-Cref iref vss 1p
+* reference current source impedance, and a probe of the current into the pin
+Rref iref_src vss 1meg
+Cref iref_src vss 1p
+Viref_pin iref_src iref 0
 
 * code pins through 1 kohm
 Rcex0 cex0_drv cex0 1k

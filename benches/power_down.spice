@@ -12,8 +12,7 @@
 .param en_fall=1u en_rise=6u ref_on=1
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {ref_on*iref_scale*125u}
-Viref_pin iref iref_pin 0
+Iref vref iref_src {ref_on*iref_scale*125u}
 
 * source side quiet, through the board's 50 ohm
 Vdrv_p drv_p 0 0
@@ -21,7 +20,6 @@ Vdrv_n drv_n 0 0
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-Xlna inp inn outp outn iref_pin cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 * reference on: off window, then wake-up
@@ -29,12 +27,12 @@ Xmixer outp outn vss mixer_load
 * rises, and the off current at the end of the off window.
 .control
 set num_threads=1
-save vsupply#branch viref_pin#branch iref_pin en l.xlna.xls_p.l1#branch l.xlna.xls_n.l1#branch
+save vsupply#branch viref_pin#branch iref en l.xls_p.l1#branch l.xls_n.l1#branch
 tran 5n 16u 0 20n
 meas tran supply_on find i(vsupply) at=5.99u
-meas tran pin_off find v(iref_pin) at=5.99u
-meas tran core_p find i(l.xlna.xls_p.l1) at=16u
-meas tran core_n find i(l.xlna.xls_n.l1) at=16u
+meas tran pin_off find v(iref) at=5.99u
+meas tran core_p find i(l.xls_p.l1) at=16u
+meas tran core_n find i(l.xls_n.l1) at=16u
 meas tran reference find i(viref_pin) at=16u
 if reference = 0
   echo "power_down: no reference current at the end of the wake-up"
@@ -53,7 +51,7 @@ end
 * Its end value, not 12 times the reference, so that a mismatch sample whose copy sits a few
 * percent low still has a settling time.
 let within = 0.97 * core_p
-meas tran settled when i(l.xlna.xls_p.l1)=$&within rise=last
+meas tran settled when i(l.xls_p.l1)=$&within rise=last
 let settle_us = 1e6 * (settled - 6u)
 let off_on_ua = 1e6 * abs(supply_on)
 set off_with_reference = "$&off_on_ua"

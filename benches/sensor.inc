@@ -15,8 +15,8 @@ Eds ds 0 d s 1
 Ebs bs 0 b s 1
 XMsense ds gs 0 bs sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sensor_lvt
-Xsense_m1p inp xlna.xcore.xp xlna.srcp vss sensor
-Xsense_m1n inn xlna.xcore.xn xlna.srcn vss sensor
+Xsense_m1p inp xlna.xcore.xp srcp vss sensor
+Xsense_m1n inn xlna.xcore.xn srcn vss sensor
 Xsense_m3p xlna.vcas outp xlna.xcore.xp vss sensor_lvt
 Xsense_m3n xlna.vcas outn xlna.xcore.xn vss sensor_lvt
 

@@ -7,13 +7,12 @@
 * supply, reference and differential drive
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*125u}
+Iref vref iref_src {iref_scale*125u}
 Vdrv_p drv_p 0 dc 0 ac 0.5
 Vdrv_n drv_n 0 dc 0 ac 0.5 180
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include benches/trim_search.inc

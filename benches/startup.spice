@@ -14,8 +14,7 @@
 .param supply_start={dc_run*vdd} ref_start={dc_run*iref_scale*125u}
 Vsupply vsup 0 pwl(0 {supply_start} 100n {vdd})
 Vrefsup vref 0 pwl(0 {supply_start} 100n {vdd})
-Iref vref iref pwl(0 {ref_start} {ref_on} {ref_start} {ref_on+100n} {iref_scale*125u})
-Viref_pin iref iref_pin 0
+Iref vref iref_src pwl(0 {ref_start} {ref_on} {ref_start} {ref_on+100n} {iref_scale*125u})
 
 * source side quiet, through the board's 50 ohm
 Vdrv_p drv_p 0 0
@@ -23,7 +22,6 @@ Vdrv_n drv_n 0 0
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-Xlna inp inn outp outn iref_pin cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .control

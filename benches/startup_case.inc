@@ -1,8 +1,8 @@
 * poplna start-up figures at the end of one run
 * Needs vcas_op from the operating point of benches/startup.spice.
 .control
-meas tran core_p find i(l.xlna.xls_p.l1) at=12u
-meas tran core_n find i(l.xlna.xls_n.l1) at=12u
+meas tran core_p find i(l.xls_p.l1) at=12u
+meas tran core_n find i(l.xls_n.l1) at=12u
 meas tran reference find i(viref_pin) at=12u
 meas tran vcas_end find v(xlna.vcas) at=12u
 
@@ -17,5 +17,5 @@ let vcas_error = 1e3 * abs(vcas_end - $vcas_op)
 
 * time at which the p side's current comes within 3% of its end value
 let within = 0.97 * core_p
-meas tran settled when i(l.xlna.xls_p.l1)=$&within rise=last
+meas tran settled when i(l.xls_p.l1)=$&within rise=last
 .endc

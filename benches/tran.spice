@@ -8,16 +8,12 @@
 * 2.5 mV peak per side is -46 dBm available, well below compression.
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*125u}
+Iref vref iref_src {iref_scale*125u}
 Vdrv_p drv_p 0 dc 0 ac 0.5 sin(0 2.5m 2.44g)
 Vdrv_n drv_n 0 dc 0 ac 0.5 180 sin(0 -2.5m 2.44g)
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-* current into the reference pin
-Viref_pin iref iref_pin 0
-
-Xlna inp inn outp outn iref_pin cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 .include benches/sensor.inc
@@ -38,10 +34,10 @@ let vout_n = v(outn)
 let supply_w = -v(vsup) * i(vsupply)
 let reference_w = -v(vref) * i(vrefsup)
 let iref_pin_a = i(viref_pin)
-let iref_pin_v = v(iref_pin)
+let iref_pin_v = v(iref)
 let vdd_pin_v = v(vdd)
-let core_p_a = i(l.xlna.xls_p.l1)
-let core_n_a = i(l.xlna.xls_n.l1)
+let core_p_a = i(l.xls_p.l1)
+let core_n_a = i(l.xls_n.l1)
 let margin_m1p = v(xsense_m1p.ds) - @m.xsense_m1p.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m1n = v(xsense_m1n.ds) - @m.xsense_m1n.xmsense.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_m3p = v(xsense_m3p.ds) - @m.xsense_m3p.xmsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]

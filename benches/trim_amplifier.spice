@@ -6,21 +6,20 @@
 * supply, reference and differential drive
 Vsupply vsup 0 {vdd}
 Vrefsup vref 0 {vdd}
-Iref vref iref {iref_scale*125u}
+Iref vref iref_src {iref_scale*125u}
 Vdrv_p drv_p 0 dc 0 ac 0.5
 Vdrv_n drv_n 0 dc 0 ac 0.5 180
 Rsrc_p drv_p src_p 50
 Rsrc_n drv_n src_n 50
 
-Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna
 Xmixer outp outn vss mixer_load
 
 * induced gate noise estimate, as in the noise bench
 .param gig=3.49m
 Rig_p nig_p 0 1
 Rig_n nig_n 0 1
-Gig_p inp xlna.srcp nig_p 0 {gig}
-Gig_n inn xlna.srcn nig_n 0 {gig}
+Gig_p inp srcp nig_p 0 {gig}
+Gig_n inn srcn nig_n 0 {gig}
 
 * simulation temperature, for referring the source noise to 290 K
 Btemp temp_c 0 V={temper}

@@ -200,43 +200,60 @@ def tran(folder):
             "headroom_m3_v": min(margins["m3p"], margins["m3n"])}
 
 
-def stab(folder):
-    path = folder / "stab_sparams.txt"
-    frequency, s = measure.read_sparameters(path, 4)
+def stab_sweep(path, ports):
+    """Frequency and S matrix of one stability sweep, checked for span and density."""
+    frequency, s = measure.read_sparameters(path, ports)
     progress(f"read {frequency.size} points from {path}")
+    frequency, keep = stab_span(path, frequency)
+    return frequency, s[keep]
 
-    # Check the sweep
+
+def stab_span(path, frequency):
+    """The sweep's points inside 0.1 to 10 GHz, after checking its span and density."""
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
-        raise measure.MeasurementError("frequency must rise strictly through the sweep")
+        raise measure.MeasurementError(f"{path}: frequency must rise strictly through the sweep")
     if frequency[0] > STAB_START_HZ * (1 + TOLERANCE) or frequency[-1] < STAB_STOP_HZ * (1 - TOLERANCE):
         raise measure.MeasurementError(
-            f"sweep covers {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz,"
+            f"{path}: sweep covers {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz,"
             f" not {STAB_START_HZ / 1e9:g} to {STAB_STOP_HZ / 1e9:g} GHz")
-    band = (frequency >= STAB_START_HZ * (1 - TOLERANCE)) & (frequency <= STAB_STOP_HZ * (1 + TOLERANCE))
-    frequency = frequency[band]
-    s = s[band]
-    density = 1.0 / np.max(np.diff(np.log10(frequency)))
+    keep = (frequency >= STAB_START_HZ * (1 - TOLERANCE)) & (frequency <= STAB_STOP_HZ * (1 + TOLERANCE))
+    density = 1.0 / np.max(np.diff(np.log10(frequency[keep])))
     if density < STAB_POINTS_PER_DECADE * (1 - TOLERANCE):
         raise measure.MeasurementError(
-            f"sweep has {density:.1f} points per decade at its sparsest, under {STAB_POINTS_PER_DECADE}")
+            f"{path}: sweep has {density:.1f} points per decade at its sparsest, under {STAB_POINTS_PER_DECADE}")
+    return frequency[keep], keep
 
-    # Convert to mixed mode
-    sdd, scc = measure.mixed_mode(s)
-    progress(f"converted {frequency.size} points to mixed mode")
 
-    # Pick the worst of each mode
-    ghz = frequency / 1e9
+def stab(folder):
     results = {}
-    for mode, network in (("dm", sdd), ("cm", scc)):
-        results[f"mu_{mode}_min"], results[f"mu_{mode}_min_ghz"] = measure.worst(
-            measure.mu(network), ghz, "min")
-        results[f"fb_{mode}_max"], results[f"fb_{mode}_max_ghz"] = measure.worst(
-            measure.feedback_ratio(network), ghz, "max")
-    results["stab_points_per_decade"] = density
-    return {name: results[name] for name in (
-        "mu_dm_min", "mu_dm_min_ghz", "fb_dm_max", "fb_dm_max_ghz",
-        "mu_cm_min", "mu_cm_min_ghz", "fb_cm_max", "fb_cm_max_ghz",
-        "stab_points_per_decade")}
+
+    # Mu and feedback ratio of each mode, at the board and at the IP's pins
+    sweeps = (("", folder / "stab_sparams.txt", 4), ("_pins", folder / "stab_sparams_pins.txt", (5, 6, 3, 4)))
+    for suffix, path, ports in sweeps:
+        frequency, s = stab_sweep(path, ports)
+        sdd, scc = measure.mixed_mode(s)
+        progress(f"converted {frequency.size} points of {path.name} to mixed mode")
+        ghz = frequency / 1e9
+        for mode, network in (("dm", sdd), ("cm", scc)):
+            results[f"mu_{mode}{suffix}_min"], results[f"mu_{mode}{suffix}_min_ghz"] = measure.worst(
+                measure.mu(network), ghz, "min")
+            results[f"fb_{mode}{suffix}_max"], results[f"fb_{mode}{suffix}_max_ghz"] = measure.worst(
+                measure.feedback_ratio(network), ghz, "max")
+        if not suffix:
+            results["stab_points_per_decade"] = 1.0 / np.max(np.diff(np.log10(frequency)))
+
+    # Common-mode source return with the IP off, which must stay inductive
+    path = folder / "stab_return.txt"
+    data = measure.read_wrdata(path, ["frequency", "zret_re", "zret_im"])
+    progress(f"read {data['frequency'].size} points from {path}")
+    frequency, keep = stab_span(path, data["frequency"])
+    impedance = data["zret_re"][keep] + 1j * data["zret_im"][keep]
+    phase = np.degrees(np.angle(impedance))
+    ghz = frequency / 1e9
+    results["cm_return_phase_min_deg"], results["cm_return_phase_min_ghz"] = measure.worst(phase, ghz, "min")
+    results["cm_return_ohm_10ghz_re"] = float(impedance[-1].real)
+    results["cm_return_ohm_10ghz_im"] = float(impedance[-1].imag)
+    return results
 
 
 def drive_amplitude(dbm):

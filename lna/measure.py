@@ -316,8 +316,13 @@ def _pick(vectors, names, path):
 
 
 def read_sparameters(path, ports):
-    """Frequency and S matrix (N, ports, ports) from a wrdata table of S_i_j."""
-    names = [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
+    """Frequency and S matrix (N, n, n) from a wrdata table of S_i_j.
+
+    ports is the port count n, for ports 1 to n, or the port numbers in the matrix's order.
+    """
+    numbers = list(range(1, ports + 1)) if isinstance(ports, int) else list(ports)
+    ports = len(numbers)
+    names = [f"S_{row}_{column}" for row in numbers for column in numbers]
     vectors = read_wrdata(path)
     scale = next(iter(vectors))
     if scale.lower() != "frequency":

@@ -6,9 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 OUTPUT = ROOT / "benches" / "stress_pairs.inc"
-TOP = "lna"
+TOP = "lna_macro"
 TOP_INSTANCE = "xlna"
-MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 TERMINALS = ("drain", "gate", "source", "body")
 
 

@@ -13,7 +13,7 @@ PORTS = {
     "lna_cex_bank": "g s b0 b1 b2 vss",
     "lna_bias": "iref gp gn vcas en vdd vss",
     "lna_tank_bank": "outp outn tcm t0 t1 en vdd vss",
-    "lna": "inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss",
+    "lna_macro": "inp inn srcp srcn scm outp outn tcm iref cex0 cex1 cex2 tank0 tank1 en vdd vss vss_rf",
 }
 LEAVES = ["lna_core", "lna_cex_bank", "lna_bias", "lna_tank_bank"]
 
@@ -64,16 +64,24 @@ def test_every_mos_has_junction_areas(name):
     assert count > 0
 
 
-def test_top_level_holds_blocks_inductors_and_wire_loads():
-    for line in elements(ROOT / "cells" / "lna.spice"):
-        if line.startswith("."):
-            continue
-        words = line.split()
-        if words[0][0] in "cC":
-            assert words[0].startswith("Cw_"), f"{words[0]} is a capacitor that is no wire load"
-        else:
-            assert words[0][0] in "xX", f"{words[0]} is not an instance"
-            assert words[-1] in LEAVES + ["ind_q"] or "ind_q" in words, line
+def test_top_level_holds_the_macro_and_inductors_only():
+    instances = []
+    for path in (ROOT / "cells" / "lna.spice", ROOT / "cells" / "lna_macro.spice"):
+        for line in elements(path):
+            if line.startswith("."):
+                continue
+            words = line.split()
+            assert words[0][0] in "xX", f"{path.name}: {words[0]} is not an instance"
+            instances.append(words)
+    models = [[word for word in words[1:] if "=" not in word][-1] for words in instances]
+    print(f"instances: {[words[0] for words in instances]}")
+    assert set(models) <= set(LEAVES) | {"lna_macro", "ind_q"}
+    assert "lna_macro" in models
+
+
+def test_top_level_is_no_subcircuit():
+    text = (ROOT / "cells" / "lna.spice").read_text()
+    assert not re.search(r"^\s*\.subckt", text, re.IGNORECASE | re.MULTILINE)
 
 
 def test_no_multiplier_on_own_subcircuits():

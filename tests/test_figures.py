@@ -443,3 +443,61 @@ def test_noise_terms_of_an_ngspice_run(tmp_path):
     print(sorted(vectors))
     assert {"onoise_r1", "onoise_r2", "onoise_spectrum"} <= set(vectors)
     assert figures.nonfinite_noise_terms(tmp_path / "noise_terms.raw") == {}
+
+
+# Stability sweeps and the common-mode source return
+
+def stab_folder(tmp_path, return_impedance):
+    """Two matched, isolated four-port sweeps and a source-return table."""
+    frequency = np.logspace(8, 10, 401)
+    s = np.zeros((frequency.size, 4, 4), dtype=complex)
+    s[:, 2, 0] = s[:, 3, 1] = 3.0
+    for port in range(4):
+        s[:, port, port] = 0.5
+    board = {"frequency": frequency}
+    pins = {"frequency": frequency}
+    pin_numbers = (5, 6, 3, 4)
+    for row in range(4):
+        for column in range(4):
+            board[f"S_{row + 1}_{column + 1}"] = s[:, row, column]
+            pins[f"S_{pin_numbers[row]}_{pin_numbers[column]}"] = s[:, row, column] * 0.5
+    write_table(tmp_path / "stab_sparams.txt", board)
+    write_table(tmp_path / "stab_sparams_pins.txt", pins)
+    impedance = return_impedance(frequency)
+    write_table(tmp_path / "stab_return.txt",
+                {"frequency": frequency, "zret_re": impedance.real, "zret_im": impedance.imag})
+    return tmp_path
+
+
+def test_stab_reads_both_sweeps_and_an_inductive_return(tmp_path):
+    def series_rl(frequency):
+        return 50.0 + 2j * np.pi * frequency * 3.6e-9
+    results = figures.stab(stab_folder(tmp_path, series_rl))
+    print(results)
+    # No reverse transmission: mu is (1 - 0.5^2) / (0.5 - 0.5^3) = 2 at the board and 4 at the
+    # pins, where every term is halved, and the feedback ratio is zero
+    assert results["fb_cm_max"] == 0 and results["fb_cm_pins_max"] == 0
+    assert results["mu_dm_min"] == pytest.approx(2.0) and results["mu_cm_min"] == pytest.approx(2.0)
+    assert results["mu_dm_pins_min"] == pytest.approx(4.0) and results["mu_cm_pins_min"] == pytest.approx(4.0)
+    expected = np.degrees(np.arctan(2 * np.pi * 1e8 * 3.6e-9 / 50.0))
+    assert results["cm_return_phase_min_deg"] == pytest.approx(expected, rel=1e-6)
+    assert results["cm_return_phase_min_ghz"] == pytest.approx(0.1)
+    assert results["cm_return_ohm_10ghz_im"] == pytest.approx(2 * np.pi * 1e10 * 3.6e-9, rel=1e-6)
+
+
+def test_stab_finds_a_capacitive_return(tmp_path):
+    def with_capacitance(frequency):
+        w = 2 * np.pi * frequency
+        branch = 50.0 + 1j * w * 1.6e-9
+        return 1 / (1 / branch + 1j * w * 500e-15)
+    results = figures.stab(stab_folder(tmp_path, with_capacitance))
+    print(results)
+    assert results["cm_return_phase_min_deg"] < 0
+    assert results["cm_return_phase_min_ghz"] > 3
+
+
+def test_stab_without_the_pin_sweep_fails(tmp_path):
+    folder = stab_folder(tmp_path, lambda frequency: 50.0 + 0j * frequency)
+    (folder / "stab_sparams_pins.txt").unlink()
+    with pytest.raises(FileNotFoundError, match="stab_sparams_pins"):
+        figures.stab(folder)

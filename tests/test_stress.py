@@ -9,11 +9,11 @@ NETLIST = """* two-level test netlist
 XMa a g s vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XR g vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 .ends pair
-.subckt lna in out vdd vss
+.subckt lna_macro in out vdd vss
 Xp out in vdd vss pair
 XMb out in
 + vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
-.ends lna
+.ends lna_macro
 """
 
 
@@ -42,11 +42,11 @@ def test_control_lines_check_every_pair():
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (".subckt lna a b\nXM a b sky130_fd_pr__nfet_01v8 W=1\n.ends lna\n", "terminals"),
-    (".subckt lna a b\nXM a b c d sky130_fd_pr__nfet_01v8 W=1\n", "no .ends"),
-    (".subckt other a\n.ends other\n", "no .subckt lna"),
-    (".subckt lna a\nXr a 0 sky130_fd_pr__res_high_po w=1 l=1\n.ends lna\n", "no MOS"),
-    (".subckt lna a b\nXp a pair\n.ends lna\n.subckt pair a b\n.ends pair\n", "ports"),
+    (".subckt lna_macro a b\nXM a b sky130_fd_pr__nfet_01v8 W=1\n.ends lna_macro\n", "terminals"),
+    (".subckt lna_macro a b\nXM a b c d sky130_fd_pr__nfet_01v8 W=1\n", "no .ends"),
+    (".subckt other a\n.ends other\n", "no .subckt lna_macro"),
+    (".subckt lna_macro a\nXr a 0 sky130_fd_pr__res_high_po w=1 l=1\n.ends lna_macro\n", "no MOS"),
+    (".subckt lna_macro a b\nXp a pair\n.ends lna_macro\n.subckt pair a b\n.ends pair\n", "ports"),
 ])
 def test_garbled_netlists_fail(netlist, message):
     with pytest.raises(stress.NetlistError, match=message):
