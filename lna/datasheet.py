@@ -20,7 +20,7 @@ from matplotlib.ticker import FixedLocator, NullFormatter
 from PIL import Image
 
 from lna import figures, measure
-from lna.model import BAND_HZ, CEX_CODES, Model
+from lna.model import BAND_HZ, CEX_CODES, Model, Routes
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -255,8 +255,10 @@ def fit_models(run):
     for corner in CORNERS:
         folder = run.bench("trim", corner)
         summary = trim_summary(run, corner)
+        if "routes_f" not in summary:
+            raise DatasheetError(f"the trim run at {corner} recorded no route capacitance")
         progress(f"fitting the model to {folder}")
-        model = Model.from_folder(folder)
+        model = Model.from_folder(folder, Routes(**summary["routes_f"]))
 
         # Predict the codes at each temperature and use them
         points = []

@@ -21,14 +21,11 @@ LG_Q = 30.0
 PAD_F = 60e-15
 RGATE_OHM = 5.0
 
-# Inductors and routes between blocks, as in cells/lna.spice; ind_q sets its loss at F0
+# Inductors, as in cells/lna.spice; ind_q sets its loss at F0
 LS_H = 1.6e-9
 LS_Q = 10.0
 TANK_H = 2e-9
 TANK_Q = 10.0
-ROUTE_GATE_F = 5e-15
-ROUTE_SOURCE_F = 5e-15
-ROUTE_OUT_F = 10e-15
 
 # Induced gate noise estimate of benches/noise.spice
 GATE_NOISE_S = 3.49e-3
@@ -116,6 +113,16 @@ class Admittance:
     def blend(self, other, weight):
         return Admittance(*(a + weight * (b - a) for a, b in
                             ((self.g0, other.g0), (self.g2, other.g2), (self.c, other.c))))
+
+
+@dataclass(frozen=True)
+class Routes:
+    """Capacitance of the routes between blocks at the gate, source and output of the
+    half-circuit, in farads."""
+
+    gate: float
+    source: float
+    out: float
 
 
 @dataclass(frozen=True)
@@ -269,17 +276,18 @@ class Model:
 
     The C_ex bank is held to its design weights, Y(code) = Y(0) + code (Y(7) - Y(0))/7, and
     the tank bank likewise with Y(3). Block figures are interpolated linearly in temperature
-    between the two temperatures that were simulated.
+    between the two temperatures that were simulated. The routes between blocks are the
+    macro's, which the block runs on the leaves do not see.
     """
 
-    def __init__(self, first, second):
+    def __init__(self, first, second, routes):
         if abs(first.temperature - second.temperature) < 1:
             raise ModelError("the two block runs must be at different temperatures")
-        self.first, self.second = first, second
+        self.first, self.second, self.routes = first, second, routes
 
     @classmethod
-    def from_folder(cls, folder):
-        return cls(read_blocks(folder, 0), read_blocks(folder, 1))
+    def from_folder(cls, folder, routes):
+        return cls(read_blocks(folder, 0), read_blocks(folder, 1), routes)
 
     def blocks(self, temperature=None):
         """Block figures at a temperature, by default the first block run's."""
@@ -310,9 +318,9 @@ class Model:
             ("L_G", (NODE_BLOCK, NODE_PAD), _inductor(LG_H, LG_Q, frequency)),
             ("pad", (NODE_PAD, None), 1j * w * PAD_F),
             ("gate resistance", (NODE_PAD, gate), 1 / RGATE_OHM),
-            ("routes", (gate, None), 1j * w * ROUTE_GATE_F),
-            ("routes", (source, None), 1j * w * ROUTE_SOURCE_F),
-            ("routes", (out, None), 1j * w * ROUTE_OUT_F),
+            ("routes", (gate, None), 1j * w * self.routes.gate),
+            ("routes", (source, None), 1j * w * self.routes.source),
+            ("routes", (out, None), 1j * w * self.routes.out),
             ("bias feed", (gate, None), blocks.bias(frequency)),
             ("C_ex bank", (gate, source), self.bank(blocks, cex_code)(frequency)),
             ("core", (gate, source, out), blocks.core(frequency)),

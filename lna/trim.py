@@ -11,6 +11,7 @@ import numpy as np
 
 from lna import figures, measure
 from lna.model import CEX_CODES, Model, ModelError, minimum_frequency, nominal_other_temperature
+from lna.routes import HALF_CIRCUIT_NETS, MACRO, RouteError, macro_routes
 
 ROOT = Path(__file__).resolve().parent.parent
 NGSPICE_TIMEOUT_S = 600
@@ -121,12 +122,32 @@ def transistor_minimum(folder, code):
     return minimum_frequency(data["frequency"], measure.s11_db(impedance, figures.DIFFERENTIAL_OHM))
 
 
+def routes_of(netlist):
+    """The macro's route capacitances, with both sides of each node in the progress."""
+    found = macro_routes(netlist)
+    if not found.flat:
+        progress(f"{MACRO} in the netlist is a schematic, so its routes are its own capacitors (none)")
+    for node, pair in HALF_CIRCUIT_NETS.items():
+        sides = []
+        for net in pair:
+            text = f"{net} {1e15 * found.nets[net]:.2f} fF"
+            if found.flat:
+                text += f" after the leaves' own {1e15 * found.leaves[net]:.2f} fF"
+            sides.append(text)
+        progress(f"{node} route: {', '.join(sides)}")
+    return found
+
+
 def trim(folder, temperature):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
+    # Take the routes from the macro
+    found = routes_of(netlist)
+    routes = found.half_circuit()
+
     # Fit the model and predict
     simulate_blocks(folder, header, netlist, temperature)
-    model = Model.from_folder(folder)
+    model = Model.from_folder(folder, routes)
     cex, tank = model.predict_codes(temperature)
     progress(f"model predicts C_ex code {cex} and tank code {tank}")
 
@@ -158,6 +179,8 @@ def trim(folder, temperature):
 
     summary = {"corner": os.environ.get("SIGNOFF_CORNER"), "temperature_c": temperature,
                "model_codes": [cex, tank], "best_codes": [best_cex, best_tank],
+               "routes_f": {"gate": routes.gate, "source": routes.source, "out": routes.out},
+               "macro_nets_f": found.nets, "macro_flat": found.flat,
                "s11_minima": minima,
                "noise_factor_terms": model.noise_factor_terms(best_cex, best_tank, temperature)}
     (folder / "trim_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -183,6 +206,11 @@ def trim(folder, temperature):
         "transistor_noise_nonfinite_terms": noise["noise_nonfinite_terms"],
         "model_ip1db_dbm": model_p1db,
         "model_fit_error_ms": 1e3 * blocks.fit_error,
+        "route_gate_ff": 1e15 * routes.gate,
+        "route_source_ff": 1e15 * routes.source,
+        "route_out_ff": 1e15 * routes.out,
+        **{f"route_{net}_ff": 1e15 * value for net, value in found.nets.items()},
+        "route_macro_flat": int(found.flat),
     }
 
 
@@ -190,7 +218,7 @@ def main():
     try:
         folder, temperature = environment()
         results = trim(folder, temperature)
-    except (TrimError, ModelError, OSError, ValueError, KeyError) as error:
+    except (TrimError, ModelError, RouteError, OSError, ValueError, KeyError) as error:
         progress(f"failed: {error}")
         return 1
     figures.print_figures(results)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lna import measure, model, trim
+from lna import measure, model, routes, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,15 +26,22 @@ def progress(text):
 
 # Linear stand-ins through ngspice
 
+def amplifier_routes():
+    """The routes that the linear amplifier deck places, from its top level in cells/lna.spice."""
+    top = routes.read_subcircuits(ROOT / "cells/lna.spice")["lna"]
+    return model.Routes(*(routes.capacitance_at(top, net) for net in ("inp", "srcp", "outp")))
+
+
 def linear_blocks(folder, cells=CELLS):
     progress(f"block runs of {cells.name} in {folder}")
     trim.simulate_blocks(folder, HEADER, cells, 27.0)
-    return model.Model.from_folder(folder)
+    return model.Model.from_folder(folder, amplifier_routes())
 
 
-def linear_minimum(folder, code, cells=CELLS):
+def linear_minimum(folder, code, cells=CELLS, extra=()):
     """S11 minimum of the whole linear amplifier from a plain ngspice AC sweep."""
-    deck = folder / f"amplifier_code{code}.sp"
+    name = f"amplifier_code{code}" + ("_extra" if extra else "")
+    deck = folder / f"{name}.sp"
     trim.write_deck(deck, "linear amplifier", [HEADER, cells, ROOT / "cells/ind_q.spice",
                                                ROOT / "cells/lna.spice", ROOT / "benches/board.spice"], [
         "Vsupply vsup 0 {vdd}",
@@ -46,6 +53,7 @@ def linear_minimum(folder, code, cells=CELLS):
         "Rsrc_n drv_n src_n 50",
         "Xlna inp inn outp outn iref cex0 cex1 cex2 tank0 tank1 en vdd vss lna",
         "Xmixer outp outn vss mixer_load",
+        *extra,
         ".control",
         "set num_threads=1",
         f"alterparam cex_code = {code}",
@@ -57,11 +65,11 @@ def linear_minimum(folder, code, cells=CELLS):
         "let iin_n = -i(vdrv_n)",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata linear_s11_code{code} vin_p vin_n iin_p iin_n",
+        f"wrdata {name}_s11 vin_p vin_n iin_p iin_n",
         ".endc",
     ])
-    trim.run_ngspice(folder, deck, [f"linear_s11_code{code}"])
-    data = measure.read_wrdata(folder / f"linear_s11_code{code}")
+    trim.run_ngspice(folder, deck, [f"{name}_s11"])
+    data = measure.read_wrdata(folder / f"{name}_s11")
     impedance = (data["vin_p"] - data["vin_n"]) / ((data["iin_p"] - data["iin_n"]) / 2)
     return model.minimum_frequency(data["frequency"], measure.s11_db(impedance, 100.0))
 
@@ -80,6 +88,37 @@ def test_linear_network_minimum_matches_ngspice(linear):
         error = abs(predicted / expected - 1)
         progress(f"code {code}: model {predicted / 1e9:.4f} GHz, ngspice {expected / 1e9:.4f} GHz")
         assert error < 0.002
+
+
+def test_gate_route_moves_the_s11_minimum_as_in_ngspice(linear):
+    folder, fitted = linear
+    own = fitted.routes
+    routed = model.Model(fitted.first, fitted.second, model.Routes(own.gate + 20e-15, own.source, own.out))
+    shift = 100 * (1 - routed.s11_minimum(3) / fitted.s11_minimum(3))
+
+    # Add the same 20 fF at each gate pin of the amplifier that the fit stands for
+    extra = ["Croute_p inp vss 20f", "Croute_n inn vss 20f"]
+    simulated = 100 * (1 - linear_minimum(folder, 3, extra=extra) / linear_minimum(folder, 3))
+    progress(f"20 fF on each gate at code 3: model moves the S11 minimum down {shift:.3f}%,"
+             f" ngspice {simulated:.3f}% over the amplifier's own routes")
+
+    # The stand-ins have a smaller gate sensitivity than the extracted blocks
+    assert 1.0 < shift < 1.5
+    assert abs(shift - simulated) < 0.01
+
+
+def test_routes_enter_each_half_circuit_node(linear):
+    _, fitted = linear
+    blocks = fitted.blocks()
+    for node, index in (("gate", model.NODE_GATE), ("source", model.NODE_SOURCE_PIN), ("out", model.NODE_OUT)):
+        values = {"gate": 0.0, "source": 0.0, "out": 0.0}
+        bare = model.Model(fitted.first, fitted.second, model.Routes(**values))
+        values[node] = 1e-12
+        routed = model.Model(fitted.first, fitted.second, model.Routes(**values))
+        difference = (routed.matrix(blocks, model.F0, 3, 2, False) - bare.matrix(blocks, model.F0, 3, 2, False))
+        expected = np.zeros_like(difference)
+        expected[index, index] = 2j * math.pi * model.F0 * 1e-12
+        assert np.allclose(difference, expected, rtol=0, atol=1e-12), node
 
 
 def scaled(blocks, core=None, bank=1.0):
@@ -110,9 +149,9 @@ def test_twofold_error_in_gm_or_ct_moves_the_code(linear):
     nominal = fitted.predict_cex_code()
     progress(f"nominal C_ex code {nominal}")
 
-    gm = model.Model(scaled(fitted.first, core=double_gm), scaled(fitted.second, core=double_gm))
+    gm = model.Model(scaled(fitted.first, core=double_gm), scaled(fitted.second, core=double_gm), fitted.routes)
     ct = model.Model(scaled(fitted.first, core=double_gate_capacitance, bank=2.0),
-                     scaled(fitted.second, core=double_gate_capacitance, bank=2.0))
+                     scaled(fitted.second, core=double_gate_capacitance, bank=2.0), fitted.routes)
     progress(f"twice gm: code {gm.predict_cex_code()}, twice Ct: code {ct.predict_cex_code()}")
     assert gm.predict_cex_code() != nominal
 
@@ -180,8 +219,8 @@ def test_tie_goes_to_the_middle(linear):
             return super().s11_db(frequency, cex_code) - (0.1 if cex_code == 5 else 0.0)
 
     # Codes 2 and 5 tie, and 2 is nearer the middle; a slightly better 5 wins
-    assert Flat(fitted.first, fitted.second).predict_cex_code() == 2
-    assert Better(fitted.first, fitted.second).predict_cex_code() == 5
+    assert Flat(fitted.first, fitted.second, fitted.routes).predict_cex_code() == 2
+    assert Better(fitted.first, fitted.second, fitted.routes).predict_cex_code() == 5
 
 
 def test_constants_equal_the_netlists():
@@ -195,9 +234,6 @@ def test_constants_equal_the_netlists():
     assert re.search(r"Cpad_p gate_p vss 60f", board) and model.PAD_F == 60e-15
     assert re.search(r"XLs_p srcp scm ind_q l=1\.6n q=10", top) and (model.LS_H, model.LS_Q) == (1.6e-9, 10)
     assert re.search(r"XLt_p outp tcm ind_q l=2n q=10", top) and (model.TANK_H, model.TANK_Q) == (2e-9, 10)
-    assert re.search(r"Cw_gate_p inp vss 5f", top) and model.ROUTE_GATE_F == 5e-15
-    assert re.search(r"Cw_src_p srcp vss 5f", top) and model.ROUTE_SOURCE_F == 5e-15
-    assert re.search(r"Cw_out_p outp vss 10f", top) and model.ROUTE_OUT_F == 10e-15
     assert re.search(r"\.param gig=3\.49m", noise) and model.GATE_NOISE_S == 3.49e-3
 
 
@@ -209,7 +245,7 @@ def test_missing_block_file_fails(linear, tmp_path):
         shutil.copy(path, tmp_path)
     (tmp_path / "blocks_core_t1").unlink()
     with pytest.raises(FileNotFoundError, match="blocks_core_t1"):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
 
 def test_garbled_or_short_block_file_fails(linear, tmp_path):
@@ -220,19 +256,19 @@ def test_garbled_or_short_block_file_fails(linear, tmp_path):
     lines[3] = lines[3].replace("e", "x", 1)
     (tmp_path / "blocks_passive_t0").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError, match="non-numeric"):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
     shutil.copy(folder / "blocks_passive_t0", tmp_path)
     noise = (tmp_path / "blocks_noise_t0").read_text().replace("core_noise", "other_noise")
     (tmp_path / "blocks_noise_t0").write_text(noise)
     with pytest.raises(model.ModelError, match="core_noise"):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
 
 def test_same_temperature_twice_fails(linear):
     _, fitted = linear
     with pytest.raises(model.ModelError, match="different temperatures"):
-        model.Model(fitted.first, fitted.first)
+        model.Model(fitted.first, fitted.first, fitted.routes)
 
 
 def test_trim_without_signoff_environment_fails(tmp_path):
@@ -307,7 +343,7 @@ def test_block_file_cut_at_a_line_fails(linear, tmp_path, name):
     path.write_text("\n".join(cut) + "\n")
     progress(f"{path.name} cut from {len(lines) - 1} to {len(cut) - 1} rows")
     with pytest.raises((model.ModelError, measure.MeasurementError), match=path.name):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
 
 def test_block_file_short_of_a_column_fails(linear, tmp_path):
@@ -318,14 +354,14 @@ def test_block_file_short_of_a_column_fails(linear, tmp_path):
     lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError, match="gate_drive, drain_a"):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
     shutil.copy(folder / "blocks_gate_sweep_t0", tmp_path)
     path = tmp_path / "blocks_passive_t0"
     lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model.ModelError, match="bias_y as the wrong kind"):
-        model.Model.from_folder(tmp_path)
+        model.Model.from_folder(tmp_path, amplifier_routes())
 
 
 def test_block_shapes_equal_the_decks():
