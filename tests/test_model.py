@@ -26,10 +26,19 @@ def progress(text):
 
 # Linear stand-ins through ngspice
 
+# Routes of the linear amplifier, the old wire-load estimates, placed in its deck and given to
+# its model alike
+LINEAR_ROUTES = {"gate": 5e-15, "source": 5e-15, "out": 10e-15}
+ROUTE_LINES = ["Croute_gate_p inp vss 5f", "Croute_gate_n inn vss 5f",
+               "Croute_source_p srcp vss 5f", "Croute_source_n srcn vss 5f",
+               "Croute_out_p outp vss 10f", "Croute_out_n outn vss 10f"]
+
+
 def amplifier_routes():
-    """The routes that the linear amplifier deck places, from its top level in cells/lna.spice."""
-    top = routes.read_subcircuits(ROOT / "cells/lna.spice")["lna"]
-    return model.Routes(*(routes.capacitance_at(top, net) for net in ("inp", "srcp", "outp")))
+    """The routes of the linear amplifier: the macro schematic's own (none) and the deck's."""
+    top = routes.read_subcircuits(ROOT / "cells/lna_macro.spice")["lna_macro"]
+    own = [routes.capacitance_at(top, net) for net in ("inp", "srcp", "outp")]
+    return model.Routes(*(value + LINEAR_ROUTES[name] for value, name in zip(own, ("gate", "source", "out"))))
 
 
 def linear_blocks(folder, cells=CELLS):
@@ -53,6 +62,7 @@ def linear_minimum(folder, code, cells=CELLS, extra=()):
         "Rsrc_p drv_p src_p 50",
         "Rsrc_n drv_n src_n 50",
         "Xmixer outp outn vss mixer_load",
+        *ROUTE_LINES,
         *extra,
         ".control",
         "set num_threads=1",

@@ -18,6 +18,14 @@ Rsrc_n drv_n src_n 50
 
 Xmixer outp outn vss mixer_load
 
+* routes, as the model tests place them
+Croute_gate_p inp vss 5f
+Croute_gate_n inn vss 5f
+Croute_source_p srcp vss 5f
+Croute_source_n srcn vss 5f
+Croute_out_p outp vss 10f
+Croute_out_n outn vss 10f
+
 .include ../../benches/trim_search.inc
 
 .control
