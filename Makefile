@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise stab tran startup power_down stress p1db trim
-LAYOUTS := lna_core lna_cex_bank lna_tank_bank lna_bias
+LAYOUTS := lna_core lna_cex_bank lna_tank_bank lna_bias lna_macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: check test signoff sim venv layout sizing crossings datasheet received pdk clean

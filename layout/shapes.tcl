@@ -8,8 +8,10 @@ proc um {value} {
     return [format %.3fum [to_grid $value]]
 }
 
+# Paint a rectangle given by any two opposite corners
 proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
