@@ -38,8 +38,17 @@ Vpin_p pinport_p 0 dc 0 ac 0 portnum 5 z0 50
 Vpin_n pinport_n 0 dc 0 ac 0 portnum 6 z0 50
 
 * common-mode test current into both source nodes
+* In its run each gate follows its source through rboot, so that C_ex and Cgs, which stand
+* across gate and source, carry none of it.
+.param rboot=1e12
 Iret_p 0 srcp dc 0 ac {iret}
 Iret_n 0 srcn dc 0 ac {iret}
+Eboot_p boot_p 0 srcp 0 1
+Eboot_n boot_n 0 srcn 0 1
+Rboot_p boot_p bootc_p {rboot}
+Rboot_n boot_n bootc_n {rboot}
+Cboot_p bootc_p inp 1
+Cboot_n bootc_n inn 1
 
 Xmixer outp outn vss mixer_load
 
@@ -65,12 +74,13 @@ wrdata stab_sparams_pins.txt S_5_5 S_5_6 S_5_3 S_5_4 S_6_5 S_6_6 S_6_3 S_6_4 S_3
 
 * common-mode source return at srcp, with the IP off
 * en low leaves the input devices and cascodes without current, so the test current sees
-* Ls, R_cm, the source nodes' capacitance and the vss_rf bond, and no channel.
+* Ls, R_cm, the source nodes' other capacitance and the bonds, and no channel.
 alterparam rboard = 1m
 alterparam rpins = 1e12
 alterparam rprobe = 1e12
 alterparam drive = 0
 alterparam iret = 1
+alterparam rboot = 1m
 alterparam en_on = 0
 reset
 ac dec 200 0.1g 10g

@@ -185,6 +185,29 @@ Each capacitor resonates with Ls and the tank inductors in common mode below the
 wires are the receiver's package model, so they were not changed. The budget stays missed and
 stays on the pending list, with its best figure of 0.67 to 0.68.
 
+With the bias block and tank bank drawn too, ``stab`` at commit 79785ad read the ratio at 0.73
+to 0.75. Two more ground returns were tried at tt before the macro was drawn, on copies of the
+decks at commit 9ab069c with the four extracted leaves and the route estimates
+(``signoff sim CONFIG stab --corner tt``, 2026-12-25):
+
+=====================================================================  ==============  =========
+Ground return                                                          feedback ratio  mu_cm
+=====================================================================  ==============  =========
+one vss bond (the design then)                                         0.740           1.177
+2 vss bonds in parallel, k 0.4 between neighbours                      0.701           1.206
+4 vss bonds, k 0.4 between neighbours and its powers further out       0.628           1.245
+6 vss bonds, likewise                                                  0.562           1.252
+core and both C_ex banks on a ``vss_rf`` pin and bond of their own     0.327           1.555
+the same, with k 0.3 between the vss and vss_rf bonds                  0.186           1.469
+the same, with k 0.5                                                   0.295           1.409
+=====================================================================  ==============  =========
+
+Parallel bonds lower the shared inductance only slowly, because their mutual inductance adds back
+about 40% of each one. The design takes the second return: R_cm and the source nodes' substrate
+capacitance (the core's and both banks' devices, inside an 81/53 substrate cut in the macro) share
+the ``vss_rf`` bond, and the pad, the mixer, the bias block and the tank bank stay on vss. The
+same ``vss_rf`` run read 0.280 at ff_cold.
+
 Bias-resistor fault inside the noise row
 ----------------------------------------
 
