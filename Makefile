@@ -31,7 +31,8 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-test: $(VENV)/ready
+# The probe test extracts the drawn macro, so the layout comes first
+test: $(VENV)/ready layout
 	$(PYTHON) -m pytest -v tests
 
 # Draw each block from its Magic script into build/layout

@@ -117,6 +117,18 @@ def test_gate_route_moves_the_s11_minimum_as_in_ngspice(linear):
     assert abs(shift - simulated) < 0.01
 
 
+def test_gate_route_moves_the_extracted_s11_minimum_about_three_percent():
+    # Block runs of the extracted leaves at tt, with the routes the macro gave in the same run
+    folder = CASES / "model_blocks_tt"
+    bare = model.Model.from_folder(folder, model.Routes(gate=0.0, source=2e-15, out=10.6e-15))
+    routed = model.Model(bare.first, bare.second, model.Routes(gate=20e-15, source=2e-15, out=10.6e-15))
+    shifts = {code: 100 * (1 - routed.s11_minimum(code) / bare.s11_minimum(code)) for code in range(8)}
+    progress("20 fF on each gate, extracted blocks at tt: "
+             + ", ".join(f"code {code} {shift:.2f}%" for code, shift in shifts.items()))
+    assert 2.5 < shifts[3] < 3.5
+    assert all(2.0 < shift < 4.0 for shift in shifts.values())
+
+
 def test_routes_enter_each_half_circuit_node(linear):
     _, fitted = linear
     blocks = fitted.blocks()
