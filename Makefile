@@ -58,7 +58,7 @@ signoff: pdk $(VENV)/ready layout
 	  $(PYTHON) -m lna.corners $$config build/signoff/$$name/spec/values.csv signoff/pending $$name; \
 	done
 	@echo "== signoff/pending: open items"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # The amplifier at tt: S11, gain, NF, mu, stress, P1dB, power and the trimmed codes
 sim: pdk $(VENV)/ready layout

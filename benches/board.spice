@@ -20,12 +20,29 @@ Rg_p gate_p inp {rgate}
 Rg_n gate_n inn {rgate}
 
 * bond wires, 1 nH and 0.1 ohm each
-* vss_rf has its own pin and bond, which carries the core's common-mode current and the
-* substrate current of the core and the C_ex banks apart from the pad's and mixer's return.
-Lbond_vdd vsup bvdd 1n
-Rbond_vdd bvdd vdd 0.1
-Lbond_vss 0 bvss 1n
-Rbond_vss bvss vss 0.1
+* vdd and vss have three bonds each, neighbours coupled by 0.4 and the outer two by 0.16,
+* which moves the resonance of the supply island against its bonds above 10 GHz. vss_rf has
+* one bond of its own, which carries the core's common-mode current and the substrate current
+* of the core and the C_ex banks apart from the return of the pad, the mixer, the bias block
+* and the tank bank.
+Lbond_vdd1 vsup bvdd1 1n
+Rbond_vdd1 bvdd1 vdd 0.1
+Lbond_vdd2 vsup bvdd2 1n
+Rbond_vdd2 bvdd2 vdd 0.1
+Lbond_vdd3 vsup bvdd3 1n
+Rbond_vdd3 bvdd3 vdd 0.1
+Kbond_vdd12 Lbond_vdd1 Lbond_vdd2 0.4
+Kbond_vdd23 Lbond_vdd2 Lbond_vdd3 0.4
+Kbond_vdd13 Lbond_vdd1 Lbond_vdd3 0.16
+Lbond_vss1 0 bvss1 1n
+Rbond_vss1 bvss1 vss 0.1
+Lbond_vss2 0 bvss2 1n
+Rbond_vss2 bvss2 vss 0.1
+Lbond_vss3 0 bvss3 1n
+Rbond_vss3 bvss3 vss 0.1
+Kbond_vss12 Lbond_vss1 Lbond_vss2 0.4
+Kbond_vss23 Lbond_vss2 Lbond_vss3 0.4
+Kbond_vss13 Lbond_vss1 Lbond_vss3 0.16
 Lbond_vss_rf 0 bvss_rf 1n
 Rbond_vss_rf bvss_rf vss_rf 0.1
 
