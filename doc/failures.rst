@@ -208,6 +208,40 @@ capacitance (the core's and both banks' devices, inside an 81/53 substrate cut i
 the ``vss_rf`` bond, and the pad, the mixer, the bias block and the tank bank stay on vss. The
 same ``vss_rf`` run read 0.280 at ff_cold.
 
+Source return on the drawn macro
+--------------------------------
+
+The first ``stab`` deck measured the common-mode source return as the voltage at srcp for a test
+current into both source nodes with the IP off and the gates free. On the four extracted leaves
+with no routes (a one-off copy of the decks at commit d0f53eb, tt) it read -20 deg at 10 GHz,
+because Ls resonates with C_ex and the gate's own capacitance, which stand across gate and
+source and are no part of the return. The deck now makes each gate follow its source through a
+voltage-controlled source during that run, so C_ex and Cgs carry none of the test current, and
+the same copy then read +1.8 deg or more.
+
+With the macro drawn (first floor plan, one bond each for vdd, vss and vss_rf), ``signoff run
+signoff/lna.toml`` at commit 0071bff read the source return at -46.6, -46.7, -48.0 and -51.1 deg
+at tt, ss_hot, ff_cold and ss_hot_rc_low, and the common-mode feedback ratio at 0.59 at tt (0.75
+at the IP's pins), while mu_cm held at 1.30 or more. In that run vss and vdd moved together
+against the board's ground, an island resonating against its two bonds near 9.2 GHz, and the
+extraction coupled vss_rf to it through 26.9 fF to vss (about 15 fF of it the edge capacitance
+that Magic gives the leaves' metal inside the substrate cut towards the substrate outside) and
+about 20 fF to vcas, the code lines and other nets held on the vss side. With the 26.9 fF taken
+out of a copy of the run's netlist the ratio read 0.499 at tt, and with every such coupling taken
+out 0.394. These attempts followed, each ``stab`` on the extracted macro (2026-12-25):
+
+1. A second floor plan with every pin on the macro's edge, the substrate cut 4 um clear of the
+   leaves and no vss wiring over it: vss to vss_rf fell to 17.7 fF, but the pin lines added
+   wiring inside the cut, and tt read 0.63, 0.81 at the pins and -50.7 deg. Its source lines
+   were also 111.7 and 79.1 um long, no mirror image, so the first floor plan stays.
+2. Two bonds each for vdd and vss, coupled by 0.4: 0.38 and +1.8 deg at tt, but -6.2 and -6.7
+   deg at ss_hot and ss_hot_rc_low, where the island's resonance sat just under 10 GHz; with a
+   coupling of 0.6 tt read -23 deg.
+3. Three bonds each for vdd and vss, neighbours coupled by 0.4 and the outer two by 0.16: the
+   ratio reads 0.22 to 0.25 at the board and 0.26 to 0.29 at the pins, and the return stays
+   inductive at every corner. This is the design, and the datasheet gives it as the package's
+   ground requirement.
+
 Bias-resistor fault inside the noise row
 ----------------------------------------
 
