@@ -6,6 +6,8 @@ source layout/shapes.tcl
 # These must equal the W, L and l of cells/lna_bias.spice.
 set mirror_nf 48
 set feed_length 100
+# The gate end of each feed sits where a feed of this length puts it
+set feed_span 100
 set shift_length 6.9
 set filter_length 2
 set damping_width 10
@@ -103,25 +105,42 @@ proc pfet {name width length nf x y} {
 # Place a thin res_high_po from the top down, in series segments of at most 20 um
 # An odd count puts the first segment's top and the last one's bottom at the two ends.
 # Returns the x of the last segment and the y of both ends.
-proc feed {name length x top} {
-    set segments [expr {int(ceil($length / 20.0))}]
-    if {$segments % 2 == 0} {
-        incr segments
-    }
+proc feed {name length x top span} {
+    set segments [feed_segments $length]
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set params l [expr {double($length) / $segments}]
     dict set params nx $segments
     dict set params guard 0
     set height [lindex [place sky130_fd_pr__res_high_po_0p35 $name $params 0 0] 1]
-    corner $name $x [expr {$top - $height}]
-    set pad_top [expr {$top - 1.08}]
-    set pad_bottom [expr {$top - $height + 1.08}]
+
+    # Keep the gate end where a feed of the frame's span puts it
+    # A feed of another length then leaves the gate pins, and the macro's routes to them, in
+    # place. The heads are the same at any length, so the span's height follows from this one.
+    set span_segments [feed_segments $span]
+    set heads [expr {$height - double($length) / $segments}]
+    set span_height [expr {double($span) / $span_segments + $heads}]
+    set end_x [expr {$x + 0.175 + ($span_segments - 1) * 0.83}]
+    set pad_bottom [to_grid [expr {$top - $span_height + 1.08}]]
+    set left [to_grid [expr {$end_x - 0.175 - ($segments - 1) * 0.83}]]
+    corner $name $left [expr {$pad_bottom - 1.08}]
+    set pad_top [to_grid [expr {$pad_bottom - 1.08 + $height - 1.08}]]
+
+    # Join the segments into one serpentine
     for {set segment 0} {$segment < $segments - 1} {incr segment} {
-        set left [expr {$x + 0.175 + $segment * 0.83}]
+        set joint [expr {$left + 0.175 + $segment * 0.83}]
         set y [expr {$segment % 2 == 0 ? $pad_bottom : $pad_top}]
-        rect m1 [expr {$left - 0.125}] [expr {$y - 0.5}] [expr {$left + 0.955}] [expr {$y + 0.5}]
+        rect m1 [expr {$joint - 0.125}] [expr {$y - 0.5}] [expr {$joint + 0.955}] [expr {$y + 0.5}]
     }
-    return [list [expr {$x + 0.175 + ($segments - 1) * 0.83}] $pad_top $pad_bottom]
+    return [list $end_x [expr {$left + 0.175}] $pad_top $pad_bottom]
+}
+
+# Odd count of segments of up to 20 um, so that a feed ends at the bottom
+proc feed_segments {length} {
+    set segments [expr {int(ceil($length / 20.0))}]
+    if {$segments % 2 == 0} {
+        incr segments
+    }
+    return $segments
 }
 
 # Place one R_cm unit turned a quarter, its heads left and right
@@ -212,8 +231,7 @@ if {[catch {
     set iref_y [expr {$strip_top + 0.7}]
     foreach side {p n} {
         set x [dict get $feed_x $side]
-        lassign [feed xrg$side $feed_length $x [expr {$strip_top - 0.3}]] last pad_top pad_bottom
-        set first [expr {$x + 0.175}]
+        lassign [feed xrg$side $feed_length $x [expr {$strip_top - 0.3}] $feed_span] last first pad_top pad_bottom
         rect m1 [expr {$first - 0.16}] [expr {$pad_top - 0.9}] [expr {$first + 0.16}] [expr {$pad_top + 0.9}]
         stack $first $pad_top 4
         vline m4 $first $pad_top $iref_y 0.6
