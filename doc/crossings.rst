@@ -38,14 +38,14 @@ a finding and leaves the exit status at zero.
 
 The benches run are sp, tran, stress, noise, startup, power_down. Mismatch rows are left out
 (``--samples 0``), and so are the rows of other benches (mu_dm, mu_cm, p1db, cex_code,
-tank_code, model_s11_fmin, s11_mismatch, nf_mismatch, vcas_source_margin_mismatch,
-headroom_mismatch). A row that binds at fewer corners, or a stretch row, is shown with its value
-and gates nothing here.
+tank_code, model_s11_fmin, s11_mismatch, nf_mismatch, cm_source_return,
+vcas_source_margin_mismatch, headroom_mismatch). A row that binds at fewer corners, or a stretch
+row, is shown with its value and gates nothing here.
 
 Results
 -------
 
-These results come from ``python3 -m lna.crossings``, run on 2026-12-25 at commit 960b1ab. For
+These results come from ``python3 -m lna.crossings``, run on 2026-12-25 at commit 2bbb447. For
 each corner it ran ``signoff sim crossings/lna.toml sp tran stress noise startup power_down
 --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER``. The netlists, as ``signoff
 sim`` reports them: Configured netlists.
@@ -53,150 +53,150 @@ sim`` reports them: Configured netlists.
 ===============  ==================  ===================================  =========  ===============  ======================
 Corner           Row                 Figure                               Value      Limit            Result
 ===============  ==================  ===================================  =========  ===============  ======================
-ss_cold_1v62     s11                 sp.s11_band_db                       -19.307    at most -10 dB   met
-ss_cold_1v62     gain                sp.gain_db                           22.855     at least 10 dB   met
-ss_cold_1v62     nf                  noise.nf_db                          1.8502     at most 4.5 dB   met
-ss_cold_1v62     power               tran.power_mw                        5.0086     at most 12 mW    met (binds at tt only)
-ss_cold_1v62     function_tt         tran.gain_db                         22.848     at least 10 dB   met (binds at tt only)
-ss_cold_1v62     function            tran.gain_db                         22.848     at least 10 dB   met
-ss_cold_1v62     nf_stretch          noise.nf_db                          1.8502     at most 3 dB     met (stretch)
-ss_cold_1v62     gain_stretch        sp.gain_db                           22.855     at least 15 dB   met (stretch)
-ss_cold_1v62     overstress          stress.overstress_v                  0.018322   at most 0.05 V   met
-ss_cold_1v62     headroom            tran.headroom_v                      0.33469    at least 0.15 V  met
-ss_cold_1v62     cascode_margin      stress.cascode_margin_v              0.42978    at least 0.1 V   met
-ss_cold_1v62     core_current        tran.core_current_error_pct          0.35305    at most 3 %      met
-ss_cold_1v62     iref_compliance     tran.iref_compliance_v               0.56913    at least 0.4 V   met
-ss_cold_1v62     vcas_source_margin  tran.vcas_source_margin_v            0.1239     at least 0.05 V  met
-ss_cold_1v62     startup             startup.startup_current_error_pct    0.3087     at most 3 %      met
-ss_cold_1v62     startup_vcas        startup.startup_vcas_error_mv        0.001      at most 10 mV    met
-ss_cold_1v62     off_current         power_down.off_current_ua            0.0034896  at most 1 uA     met
-ss_cold_1v62     wakeup              power_down.wakeup_current_error_pct  0.2573     at most 3 %      met
-ff_hot_1v62      s11                 sp.s11_band_db                       -18.249    at most -10 dB   met
-ff_hot_1v62      gain                sp.gain_db                           21.207     at least 10 dB   met
-ff_hot_1v62      nf                  noise.nf_db                          2.8073     at most 4.5 dB   met
-ff_hot_1v62      power               tran.power_mw                        5.5105     at most 12 mW    met (binds at tt only)
-ff_hot_1v62      function_tt         tran.gain_db                         21.204     at least 10 dB   met (binds at tt only)
-ff_hot_1v62      function            tran.gain_db                         21.204     at least 10 dB   met
-ff_hot_1v62      nf_stretch          noise.nf_db                          2.8073     at most 3 dB     met (stretch)
-ff_hot_1v62      gain_stretch        sp.gain_db                           21.207     at least 15 dB   met (stretch)
-ff_hot_1v62      overstress          stress.overstress_v                  0.017234   at most 0.05 V   met
-ff_hot_1v62      headroom            tran.headroom_v                      0.34054    at least 0.15 V  met
-ff_hot_1v62      cascode_margin      stress.cascode_margin_v              0.38647    at least 0.1 V   met
-ff_hot_1v62      core_current        tran.core_current_error_pct          0.83935    at most 3 %      met
-ff_hot_1v62      iref_compliance     tran.iref_compliance_v               0.6856     at least 0.4 V   met
-ff_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.24735    at least 0.05 V  met
-ff_hot_1v62      startup             startup.startup_current_error_pct    0.81569    at most 3 %      met
-ff_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.004      at most 10 mV    met
-ff_hot_1v62      off_current         power_down.off_current_ua            0.072006   at most 1 uA     met
-ff_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.78427    at most 3 %      met
-ff_hot_1v98      s11                 sp.s11_band_db                       -18.375    at most -10 dB   met
-ff_hot_1v98      gain                sp.gain_db                           21.375     at least 10 dB   met
-ff_hot_1v98      nf                  noise.nf_db                          2.7601     at most 4.5 dB   met
-ff_hot_1v98      power               tran.power_mw                        6.8366     at most 12 mW    met (binds at tt only)
-ff_hot_1v98      function_tt         tran.gain_db                         21.372     at least 10 dB   met (binds at tt only)
-ff_hot_1v98      function            tran.gain_db                         21.372     at least 10 dB   met
-ff_hot_1v98      nf_stretch          noise.nf_db                          2.7601     at most 3 dB     met (stretch)
-ff_hot_1v98      gain_stretch        sp.gain_db                           21.375     at least 15 dB   met (stretch)
-ff_hot_1v98      overstress          stress.overstress_v                  0.017306   at most 0.05 V   met
-ff_hot_1v98      headroom            tran.headroom_v                      0.38146    at least 0.15 V  met
-ff_hot_1v98      cascode_margin      stress.cascode_margin_v              0.69579    at least 0.1 V   met
-ff_hot_1v98      core_current        tran.core_current_error_pct          1.9127     at most 3 %      met
-ff_hot_1v98      iref_compliance     tran.iref_compliance_v               1.0465     at least 0.4 V   met
-ff_hot_1v98      vcas_source_margin  tran.vcas_source_margin_v            0.59383    at least 0.05 V  met
-ff_hot_1v98      startup             startup.startup_current_error_pct    1.889      at most 3 %      met
-ff_hot_1v98      startup_vcas        startup.startup_vcas_error_mv        0.004      at most 10 mV    met
-ff_hot_1v98      off_current         power_down.off_current_ua            0.098716   at most 1 uA     met
-ff_hot_1v98      wakeup              power_down.wakeup_current_error_pct  1.8809     at most 3 %      met
-fs_27c_1v8       s11                 sp.s11_band_db                       -21.323    at most -10 dB   met
-fs_27c_1v8       gain                sp.gain_db                           22.364     at least 10 dB   met
-fs_27c_1v8       nf                  noise.nf_db                          2.348      at most 4.5 dB   met
-fs_27c_1v8       power               tran.power_mw                        5.8947     at most 12 mW    met (binds at tt only)
-fs_27c_1v8       function_tt         tran.gain_db                         22.354     at least 10 dB   met (binds at tt only)
-fs_27c_1v8       function            tran.gain_db                         22.354     at least 10 dB   met
-fs_27c_1v8       nf_stretch          noise.nf_db                          2.348      at most 3 dB     met (stretch)
-fs_27c_1v8       gain_stretch        sp.gain_db                           22.364     at least 15 dB   met (stretch)
-fs_27c_1v8       overstress          stress.overstress_v                  0.017705   at most 0.05 V   met
-fs_27c_1v8       headroom            tran.headroom_v                      0.33726    at least 0.15 V  met
-fs_27c_1v8       cascode_margin      stress.cascode_margin_v              0.58151    at least 0.1 V   met
-fs_27c_1v8       core_current        tran.core_current_error_pct          0.74053    at most 3 %      met
-fs_27c_1v8       iref_compliance     tran.iref_compliance_v               0.76203    at least 0.4 V   met
-fs_27c_1v8       vcas_source_margin  tran.vcas_source_margin_v            0.30445    at least 0.05 V  met
-fs_27c_1v8       startup             startup.startup_current_error_pct    0.70906    at most 3 %      met
-fs_27c_1v8       startup_vcas        startup.startup_vcas_error_mv        0.003      at most 10 mV    met
-fs_27c_1v8       off_current         power_down.off_current_ua            0.016343   at most 1 uA     met
-fs_27c_1v8       wakeup              power_down.wakeup_current_error_pct  0.67049    at most 3 %      met
-sf_27c_1v8       s11                 sp.s11_band_db                       -19.282    at most -10 dB   met
-sf_27c_1v8       gain                sp.gain_db                           22.512     at least 10 dB   met
-sf_27c_1v8       nf                  noise.nf_db                          2.2978     at most 4.5 dB   met
-sf_27c_1v8       power               tran.power_mw                        5.9079     at most 12 mW    met (binds at tt only)
-sf_27c_1v8       function_tt         tran.gain_db                         22.502     at least 10 dB   met (binds at tt only)
-sf_27c_1v8       function            tran.gain_db                         22.502     at least 10 dB   met
-sf_27c_1v8       nf_stretch          noise.nf_db                          2.2978     at most 3 dB     met (stretch)
-sf_27c_1v8       gain_stretch        sp.gain_db                           22.512     at least 15 dB   met (stretch)
-sf_27c_1v8       overstress          stress.overstress_v                  0.017685   at most 0.05 V   met
-sf_27c_1v8       headroom            tran.headroom_v                      0.36264    at least 0.15 V  met
-sf_27c_1v8       cascode_margin      stress.cascode_margin_v              0.54492    at least 0.1 V   met
-sf_27c_1v8       core_current        tran.core_current_error_pct          0.96585    at most 3 %      met
-sf_27c_1v8       iref_compliance     tran.iref_compliance_v               0.86367    at least 0.4 V   met
-sf_27c_1v8       vcas_source_margin  tran.vcas_source_margin_v            0.4018     at least 0.05 V  met
-sf_27c_1v8       startup             startup.startup_current_error_pct    0.93469    at most 3 %      met
-sf_27c_1v8       startup_vcas        startup.startup_vcas_error_mv        0.005      at most 10 mV    met
-sf_27c_1v8       off_current         power_down.off_current_ua            0.002966   at most 1 uA     met
-sf_27c_1v8       wakeup              power_down.wakeup_current_error_pct  0.88846    at most 3 %      met
-fs_hot_1v62      s11                 sp.s11_band_db                       -21.744    at most -10 dB   met
-fs_hot_1v62      gain                sp.gain_db                           21.892     at least 10 dB   met
-fs_hot_1v62      nf                  noise.nf_db                          2.9091     at most 4.5 dB   met
-fs_hot_1v62      power               tran.power_mw                        5.019      at most 12 mW    met (binds at tt only)
-fs_hot_1v62      function_tt         tran.gain_db                         21.878     at least 10 dB   met (binds at tt only)
-fs_hot_1v62      function            tran.gain_db                         21.878     at least 10 dB   met
-fs_hot_1v62      nf_stretch          noise.nf_db                          2.9091     at most 3 dB     met (stretch)
-fs_hot_1v62      gain_stretch        sp.gain_db                           21.892     at least 15 dB   met (stretch)
-fs_hot_1v62      overstress          stress.overstress_v                  0.016767   at most 0.05 V   met
-fs_hot_1v62      headroom            tran.headroom_v                      0.29733    at least 0.15 V  met
-fs_hot_1v62      cascode_margin      stress.cascode_margin_v              0.41303    at least 0.1 V   met
-fs_hot_1v62      core_current        tran.core_current_error_pct          0.45835    at most 3 %      met
-fs_hot_1v62      iref_compliance     tran.iref_compliance_v               0.60641    at least 0.4 V   met
-fs_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.15546    at least 0.05 V  met
-fs_hot_1v62      startup             startup.startup_current_error_pct    0.42273    at most 3 %      met
-fs_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.009      at most 10 mV    met
-fs_hot_1v62      off_current         power_down.off_current_ua            0.038566   at most 1 uA     met
-fs_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.38744    at most 3 %      met
-sf_hot_1v62      s11                 sp.s11_band_db                       -19.85     at most -10 dB   met
-sf_hot_1v62      gain                sp.gain_db                           22.076     at least 10 dB   met
-sf_hot_1v62      nf                  noise.nf_db                          2.8366     at most 4.5 dB   met
-sf_hot_1v62      power               tran.power_mw                        5.0318     at most 12 mW    met (binds at tt only)
-sf_hot_1v62      function_tt         tran.gain_db                         22.062     at least 10 dB   met (binds at tt only)
-sf_hot_1v62      function            tran.gain_db                         22.062     at least 10 dB   met
-sf_hot_1v62      nf_stretch          noise.nf_db                          2.8366     at most 3 dB     met (stretch)
-sf_hot_1v62      gain_stretch        sp.gain_db                           22.076     at least 15 dB   met (stretch)
-sf_hot_1v62      overstress          stress.overstress_v                  0.016754   at most 0.05 V   met
-sf_hot_1v62      headroom            tran.headroom_v                      0.32305    at least 0.15 V  met
-sf_hot_1v62      cascode_margin      stress.cascode_margin_v              0.37384    at least 0.1 V   met
-sf_hot_1v62      core_current        tran.core_current_error_pct          0.70341    at most 3 %      met
-sf_hot_1v62      iref_compliance     tran.iref_compliance_v               0.70826    at least 0.4 V   met
-sf_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.25137    at least 0.05 V  met
-sf_hot_1v62      startup             startup.startup_current_error_pct    0.6696     at most 3 %      met
-sf_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.01       at most 10 mV    met
-sf_hot_1v62      off_current         power_down.off_current_ua            0.014736   at most 1 uA     met
-sf_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.61747    at most 3 %      met
-ff_cold_rc_high  s11                 sp.s11_band_db                       -16.758    at most -10 dB   met
-ff_cold_rc_high  gain                sp.gain_db                           22.397     at least 10 dB   met
-ff_cold_rc_high  nf                  noise.nf_db                          1.7376     at most 4.5 dB   met
-ff_cold_rc_high  power               tran.power_mw                        6.8816     at most 12 mW    met (binds at tt only)
-ff_cold_rc_high  function_tt         tran.gain_db                         22.392     at least 10 dB   met (binds at tt only)
-ff_cold_rc_high  function            tran.gain_db                         22.392     at least 10 dB   met
-ff_cold_rc_high  nf_stretch          noise.nf_db                          1.7376     at most 3 dB     met (stretch)
-ff_cold_rc_high  gain_stretch        sp.gain_db                           22.397     at least 15 dB   met (stretch)
-ff_cold_rc_high  overstress          stress.overstress_v                  0.018362   at most 0.05 V   met
-ff_cold_rc_high  headroom            tran.headroom_v                      0.49075    at least 0.15 V  met
-ff_cold_rc_high  cascode_margin      stress.cascode_margin_v              0.60276    at least 0.1 V   met
-ff_cold_rc_high  core_current        tran.core_current_error_pct          1.9896     at most 3 %      met
-ff_cold_rc_high  iref_compliance     tran.iref_compliance_v               0.99814    at least 0.4 V   met
-ff_cold_rc_high  vcas_source_margin  tran.vcas_source_margin_v            0.46895    at least 0.05 V  met
-ff_cold_rc_high  startup             startup.startup_current_error_pct    1.9325     at most 3 %      met
-ff_cold_rc_high  startup_vcas        startup.startup_vcas_error_mv        0.014      at most 10 mV    met
-ff_cold_rc_high  off_current         power_down.off_current_ua            0.0030786  at most 1 uA     met
-ff_cold_rc_high  wakeup              power_down.wakeup_current_error_pct  1.8205     at most 3 %      met
+ss_cold_1v62     s11                 sp.s11_band_db                       -22.603    at most -10 dB   met
+ss_cold_1v62     gain                sp.gain_db                           22.888     at least 10 dB   met
+ss_cold_1v62     nf                  noise.nf_db                          1.875      at most 4.5 dB   met
+ss_cold_1v62     power               tran.power_mw                        5.0024     at most 12 mW    met (binds at tt only)
+ss_cold_1v62     function_tt         tran.gain_db                         22.881     at least 10 dB   met (binds at tt only)
+ss_cold_1v62     function            tran.gain_db                         22.881     at least 10 dB   met
+ss_cold_1v62     nf_stretch          noise.nf_db                          1.875      at most 3 dB     met (stretch)
+ss_cold_1v62     gain_stretch        sp.gain_db                           22.888     at least 15 dB   met (stretch)
+ss_cold_1v62     overstress          stress.overstress_v                  0.017604   at most 0.05 V   met
+ss_cold_1v62     headroom            tran.headroom_v                      0.33489    at least 0.15 V  met
+ss_cold_1v62     cascode_margin      stress.cascode_margin_v              0.43334    at least 0.1 V   met
+ss_cold_1v62     core_current        tran.core_current_error_pct          0.21869    at most 3 %      met
+ss_cold_1v62     iref_compliance     tran.iref_compliance_v               0.56963    at least 0.4 V   met
+ss_cold_1v62     vcas_source_margin  tran.vcas_source_margin_v            0.12434    at least 0.05 V  met
+ss_cold_1v62     startup             startup.startup_current_error_pct    0.17547    at most 3 %      met
+ss_cold_1v62     startup_vcas        startup.startup_vcas_error_mv        0.003      at most 10 mV    met
+ss_cold_1v62     off_current         power_down.off_current_ua            0.017913   at most 1 uA     met
+ss_cold_1v62     wakeup              power_down.wakeup_current_error_pct  0.1149     at most 3 %      met
+ff_hot_1v62      s11                 sp.s11_band_db                       -21.62     at most -10 dB   met
+ff_hot_1v62      gain                sp.gain_db                           21.959     at least 10 dB   met
+ff_hot_1v62      nf                  noise.nf_db                          2.6837     at most 4.5 dB   met
+ff_hot_1v62      power               tran.power_mw                        5.5031     at most 12 mW    met (binds at tt only)
+ff_hot_1v62      function_tt         tran.gain_db                         21.956     at least 10 dB   met (binds at tt only)
+ff_hot_1v62      function            tran.gain_db                         21.956     at least 10 dB   met
+ff_hot_1v62      nf_stretch          noise.nf_db                          2.6837     at most 3 dB     met (stretch)
+ff_hot_1v62      gain_stretch        sp.gain_db                           21.959     at least 15 dB   met (stretch)
+ff_hot_1v62      overstress          stress.overstress_v                  0.017453   at most 0.05 V   met
+ff_hot_1v62      headroom            tran.headroom_v                      0.3403     at least 0.15 V  met
+ff_hot_1v62      cascode_margin      stress.cascode_margin_v              0.37825    at least 0.1 V   met
+ff_hot_1v62      core_current        tran.core_current_error_pct          0.69322    at most 3 %      met
+ff_hot_1v62      iref_compliance     tran.iref_compliance_v               0.68615    at least 0.4 V   met
+ff_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.24788    at least 0.05 V  met
+ff_hot_1v62      startup             startup.startup_current_error_pct    0.66938    at most 3 %      met
+ff_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.007      at most 10 mV    met
+ff_hot_1v62      off_current         power_down.off_current_ua            0.12586    at most 1 uA     met
+ff_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.63955    at most 3 %      met
+ff_hot_1v98      s11                 sp.s11_band_db                       -21.44     at most -10 dB   met
+ff_hot_1v98      gain                sp.gain_db                           22.117     at least 10 dB   met
+ff_hot_1v98      nf                  noise.nf_db                          2.6431     at most 4.5 dB   met
+ff_hot_1v98      power               tran.power_mw                        6.8274     at most 12 mW    met (binds at tt only)
+ff_hot_1v98      function_tt         tran.gain_db                         22.114     at least 10 dB   met (binds at tt only)
+ff_hot_1v98      function            tran.gain_db                         22.114     at least 10 dB   met
+ff_hot_1v98      nf_stretch          noise.nf_db                          2.6431     at most 3 dB     met (stretch)
+ff_hot_1v98      gain_stretch        sp.gain_db                           22.117     at least 15 dB   met (stretch)
+ff_hot_1v98      overstress          stress.overstress_v                  0.017536   at most 0.05 V   met
+ff_hot_1v98      headroom            tran.headroom_v                      0.38123    at least 0.15 V  met
+ff_hot_1v98      cascode_margin      stress.cascode_margin_v              0.68735    at least 0.1 V   met
+ff_hot_1v98      core_current        tran.core_current_error_pct          1.7642     at most 3 %      met
+ff_hot_1v98      iref_compliance     tran.iref_compliance_v               1.0471     at least 0.4 V   met
+ff_hot_1v98      vcas_source_margin  tran.vcas_source_margin_v            0.59434    at least 0.05 V  met
+ff_hot_1v98      startup             startup.startup_current_error_pct    1.7416     at most 3 %      met
+ff_hot_1v98      startup_vcas        startup.startup_vcas_error_mv        0.005      at most 10 mV    met
+ff_hot_1v98      off_current         power_down.off_current_ua            0.10608    at most 1 uA     met
+ff_hot_1v98      wakeup              power_down.wakeup_current_error_pct  1.7056     at most 3 %      met
+fs_27c_1v8       s11                 sp.s11_band_db                       -20.102    at most -10 dB   met
+fs_27c_1v8       gain                sp.gain_db                           22.377     at least 10 dB   met
+fs_27c_1v8       nf                  noise.nf_db                          2.3813     at most 4.5 dB   met
+fs_27c_1v8       power               tran.power_mw                        5.8873     at most 12 mW    met (binds at tt only)
+fs_27c_1v8       function_tt         tran.gain_db                         22.366     at least 10 dB   met (binds at tt only)
+fs_27c_1v8       function            tran.gain_db                         22.366     at least 10 dB   met
+fs_27c_1v8       nf_stretch          noise.nf_db                          2.3813     at most 3 dB     met (stretch)
+fs_27c_1v8       gain_stretch        sp.gain_db                           22.377     at least 15 dB   met (stretch)
+fs_27c_1v8       overstress          stress.overstress_v                  0.017096   at most 0.05 V   met
+fs_27c_1v8       headroom            tran.headroom_v                      0.33744    at least 0.15 V  met
+fs_27c_1v8       cascode_margin      stress.cascode_margin_v              0.58471    at least 0.1 V   met
+fs_27c_1v8       core_current        tran.core_current_error_pct          0.60317    at most 3 %      met
+fs_27c_1v8       iref_compliance     tran.iref_compliance_v               0.76256    at least 0.4 V   met
+fs_27c_1v8       vcas_source_margin  tran.vcas_source_margin_v            0.30496    at least 0.05 V  met
+fs_27c_1v8       startup             startup.startup_current_error_pct    0.57058    at most 3 %      met
+fs_27c_1v8       startup_vcas        startup.startup_vcas_error_mv        0.002      at most 10 mV    met
+fs_27c_1v8       off_current         power_down.off_current_ua            0.0084595  at most 1 uA     met
+fs_27c_1v8       wakeup              power_down.wakeup_current_error_pct  0.51914    at most 3 %      met
+sf_27c_1v8       s11                 sp.s11_band_db                       -22.197    at most -10 dB   met
+sf_27c_1v8       gain                sp.gain_db                           22.575     at least 10 dB   met
+sf_27c_1v8       nf                  noise.nf_db                          2.3261     at most 4.5 dB   met
+sf_27c_1v8       power               tran.power_mw                        5.9005     at most 12 mW    met (binds at tt only)
+sf_27c_1v8       function_tt         tran.gain_db                         22.563     at least 10 dB   met (binds at tt only)
+sf_27c_1v8       function            tran.gain_db                         22.563     at least 10 dB   met
+sf_27c_1v8       nf_stretch          noise.nf_db                          2.3261     at most 3 dB     met (stretch)
+sf_27c_1v8       gain_stretch        sp.gain_db                           22.575     at least 15 dB   met (stretch)
+sf_27c_1v8       overstress          stress.overstress_v                  0.017054   at most 0.05 V   met
+sf_27c_1v8       headroom            tran.headroom_v                      0.36281    at least 0.15 V  met
+sf_27c_1v8       cascode_margin      stress.cascode_margin_v              0.54801    at least 0.1 V   met
+sf_27c_1v8       core_current        tran.core_current_error_pct          0.82706    at most 3 %      met
+sf_27c_1v8       iref_compliance     tran.iref_compliance_v               0.86419    at least 0.4 V   met
+sf_27c_1v8       vcas_source_margin  tran.vcas_source_margin_v            0.40231    at least 0.05 V  met
+sf_27c_1v8       startup             startup.startup_current_error_pct    0.79562    at most 3 %      met
+sf_27c_1v8       startup_vcas        startup.startup_vcas_error_mv        0.006      at most 10 mV    met
+sf_27c_1v8       off_current         power_down.off_current_ua            0.015255   at most 1 uA     met
+sf_27c_1v8       wakeup              power_down.wakeup_current_error_pct  0.75315    at most 3 %      met
+fs_hot_1v62      s11                 sp.s11_band_db                       -18.453    at most -10 dB   met
+fs_hot_1v62      gain                sp.gain_db                           21.878     at least 10 dB   met
+fs_hot_1v62      nf                  noise.nf_db                          2.9506     at most 4.5 dB   met
+fs_hot_1v62      power               tran.power_mw                        5.0132     at most 12 mW    met (binds at tt only)
+fs_hot_1v62      function_tt         tran.gain_db                         21.862     at least 10 dB   met (binds at tt only)
+fs_hot_1v62      function            tran.gain_db                         21.862     at least 10 dB   met
+fs_hot_1v62      nf_stretch          noise.nf_db                          2.9506     at most 3 dB     met (stretch)
+fs_hot_1v62      gain_stretch        sp.gain_db                           21.878     at least 15 dB   met (stretch)
+fs_hot_1v62      overstress          stress.overstress_v                  0.016194   at most 0.05 V   met
+fs_hot_1v62      headroom            tran.headroom_v                      0.29754    at least 0.15 V  met
+fs_hot_1v62      cascode_margin      stress.cascode_margin_v              0.41605    at least 0.1 V   met
+fs_hot_1v62      core_current        tran.core_current_error_pct          0.33016    at most 3 %      met
+fs_hot_1v62      iref_compliance     tran.iref_compliance_v               0.60691    at least 0.4 V   met
+fs_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.15593    at least 0.05 V  met
+fs_hot_1v62      startup             startup.startup_current_error_pct    0.29592    at most 3 %      met
+fs_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.011      at most 10 mV    met
+fs_hot_1v62      off_current         power_down.off_current_ua            0.031583   at most 1 uA     met
+fs_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.2402     at most 3 %      met
+sf_hot_1v62      s11                 sp.s11_band_db                       -20.304    at most -10 dB   met
+sf_hot_1v62      gain                sp.gain_db                           22.116     at least 10 dB   met
+sf_hot_1v62      nf                  noise.nf_db                          2.8719     at most 4.5 dB   met
+sf_hot_1v62      power               tran.power_mw                        5.0259     at most 12 mW    met (binds at tt only)
+sf_hot_1v62      function_tt         tran.gain_db                         22.099     at least 10 dB   met (binds at tt only)
+sf_hot_1v62      function            tran.gain_db                         22.099     at least 10 dB   met
+sf_hot_1v62      nf_stretch          noise.nf_db                          2.8719     at most 3 dB     met (stretch)
+sf_hot_1v62      gain_stretch        sp.gain_db                           22.116     at least 15 dB   met (stretch)
+sf_hot_1v62      overstress          stress.overstress_v                  0.016151   at most 0.05 V   met
+sf_hot_1v62      headroom            tran.headroom_v                      0.32325    at least 0.15 V  met
+sf_hot_1v62      cascode_margin      stress.cascode_margin_v              0.3768     at least 0.1 V   met
+sf_hot_1v62      core_current        tran.core_current_error_pct          0.57372    at most 3 %      met
+sf_hot_1v62      iref_compliance     tran.iref_compliance_v               0.70876    at least 0.4 V   met
+sf_hot_1v62      vcas_source_margin  tran.vcas_source_margin_v            0.25185    at least 0.05 V  met
+sf_hot_1v62      startup             startup.startup_current_error_pct    0.53979    at most 3 %      met
+sf_hot_1v62      startup_vcas        startup.startup_vcas_error_mv        0.009      at most 10 mV    met
+sf_hot_1v62      off_current         power_down.off_current_ua            0.079911   at most 1 uA     met
+sf_hot_1v62      wakeup              power_down.wakeup_current_error_pct  0.4744     at most 3 %      met
+ff_cold_rc_high  s11                 sp.s11_band_db                       -22.584    at most -10 dB   met
+ff_cold_rc_high  gain                sp.gain_db                           23.256     at least 10 dB   met
+ff_cold_rc_high  nf                  noise.nf_db                          1.644      at most 4.5 dB   met
+ff_cold_rc_high  power               tran.power_mw                        6.8725     at most 12 mW    met (binds at tt only)
+ff_cold_rc_high  function_tt         tran.gain_db                         23.252     at least 10 dB   met (binds at tt only)
+ff_cold_rc_high  function            tran.gain_db                         23.252     at least 10 dB   met
+ff_cold_rc_high  nf_stretch          noise.nf_db                          1.644      at most 3 dB     met (stretch)
+ff_cold_rc_high  gain_stretch        sp.gain_db                           23.256     at least 15 dB   met (stretch)
+ff_cold_rc_high  overstress          stress.overstress_v                  0.01858    at most 0.05 V   met
+ff_cold_rc_high  headroom            tran.headroom_v                      0.49043    at least 0.15 V  met
+ff_cold_rc_high  cascode_margin      stress.cascode_margin_v              0.58954    at least 0.1 V   met
+ff_cold_rc_high  core_current        tran.core_current_error_pct          1.843      at most 3 %      met
+ff_cold_rc_high  iref_compliance     tran.iref_compliance_v               0.9987     at least 0.4 V   met
+ff_cold_rc_high  vcas_source_margin  tran.vcas_source_margin_v            0.46949    at least 0.05 V  met
+ff_cold_rc_high  startup             startup.startup_current_error_pct    1.7816     at most 3 %      met
+ff_cold_rc_high  startup_vcas        startup.startup_vcas_error_mv        0.012      at most 10 mV    met
+ff_cold_rc_high  off_current         power_down.off_current_ua            0.034264   at most 1 uA     met
+ff_cold_rc_high  wakeup              power_down.wakeup_current_error_pct  1.6667     at most 3 %      met
 ===============  ==================  ===================================  =========  ===============  ======================
 
 Findings
@@ -212,56 +212,56 @@ The benches also print these figures, which no row judges. They are shown for re
 ================================================  =====================  ======================  ======================  ======================  ======================  ======================  ======================  ======================
 Figure                                            ss_cold_1v62           ff_hot_1v62             ff_hot_1v98             fs_27c_1v8              sf_27c_1v8              fs_hot_1v62             sf_hot_1v62             ff_cold_rc_high
 ================================================  =====================  ======================  ======================  ======================  ======================  ======================  ======================  ======================
-noise.cex_code                                    2                      5                       5                       3                       3                       3                       3                       3
+noise.cex_code                                    2                      4                       4                       3                       3                       3                       3                       2
 noise.cex_code_at_end                             0                      0                       0                       0                       0                       0                       0                       0
-noise.nf_gate_induced_share_pct                   0.70569                0.69146                 0.6983                  0.69808                 0.70761                 0.66659                 0.67815                 0.73055
+noise.nf_gate_induced_share_pct                   0.69628                0.70166                 0.7076                  0.68811                 0.69843                 0.6564                  0.66876                 0.74201
 noise.noise_nonfinite_terms                       0                      0                       0                       0                       0                       0                       0                       0
 noise.noise_sim_temp_k                            233.15                 358.15                  358.15                  300.15                  300.15                  358.15                  358.15                  233.15
 noise.rgate_ohm                                   5                      5                       5                       5                       5                       5                       5                       5
 noise.tank_code                                   1                      3                       3                       2                       2                       2                       2                       1
-power_down.core_n                                 0.0014156              0.0015762               0.0015932               0.0014973               0.0015021               0.001418                0.0014228               0.0015914
-power_down.core_p                                 0.0014156              0.0015762               0.0015932               0.0014973               0.0015021               0.001418                0.0014228               0.0015914
-power_down.iref_off_v                             0.023617               0.030501                0.025417                0.026079                0.023758                0.033014                0.029495                0.017328
-power_down.off_current_reference_off_ua           0.0034896              0.054803                0.098716                0.0020766               0.0011211               0.031385                0.0032349               0.0030786
-power_down.off_current_reference_on_ua            0.0029286              0.072006                0.088879                0.016343                0.002966                0.038566                0.014736                0.0030513
-power_down.pin_off                                0.023617               0.030501                0.025417                0.02608                 0.023758                0.033014                0.029495                0.017328
-power_down.reference                              0.00011767             0.00013033              0.00013031              0.00012395              0.00012407              0.00011771              0.00011784              0.00013024
-power_down.settled                                1.199e-05              1.0954e-05              1.0963e-05              1.1541e-05              1.1433e-05              1.1672e-05              1.1557e-05              1.22e-05
-power_down.supply_off                             -3.4896e-09            -5.4803e-08             -9.8716e-08             -2.0766e-09             1.1211e-09              -3.1385e-08             -3.2349e-09             -3.0786e-09
-power_down.supply_on                              2.9286e-09             -7.2006e-08             -8.8879e-08             1.6343e-08              -2.966e-09              -3.8566e-08             1.4736e-08              -3.0513e-09
-power_down.wakeup_settle_us                       5.9898                 4.9536                  4.963                   5.5408                  5.4334                  5.6719                  5.5575                  6.2001
-sp.cex_code                                       2                      5                       5                       3                       3                       3                       3                       3
+power_down.core_n                                 0.0014136              0.001574                0.0015907               0.0014954               0.0015                  0.0014162               0.001421                0.0015892
+power_down.core_p                                 0.0014136              0.001574                0.0015907               0.0014954               0.0015                  0.0014162               0.001421                0.0015892
+power_down.iref_off_v                             0.023609               0.030491                0.025409                0.026071                0.02375                 0.033006                0.029489                0.017318
+power_down.off_current_reference_off_ua           0.00081693             0.054718                0.078631                0.0024616               0.008983                0.031583                7.1507e-05              0.030582
+power_down.off_current_reference_on_ua            0.017913               0.12586                 0.10608                 0.0084595               0.015255                0.020889                0.079911                0.034264
+power_down.pin_off                                0.023609               0.030491                0.025409                0.026071                0.02375                 0.033006                0.029489                0.017318
+power_down.reference                              0.00011767             0.00013033              0.00013034              0.00012397              0.00012407              0.00011773              0.00011785              0.00013026
+power_down.settled                                1.1985e-05             1.0952e-05              1.0959e-05              1.1543e-05              1.1432e-05              1.1672e-05              1.1558e-05              1.2203e-05
+power_down.supply_off                             8.1693e-10             -5.4718e-08             -7.8631e-08             -2.4616e-09             -8.983e-09              -3.1583e-08             7.1507e-11              -3.0582e-08
+power_down.supply_on                              1.7913e-08             -1.2586e-07             -1.0608e-07             -8.4595e-09             -1.5255e-08             -2.0889e-08             7.9911e-08              3.4264e-08
+power_down.wakeup_settle_us                       5.9847                 4.9525                  4.9587                  5.5428                  5.4319                  5.6715                  5.5576                  6.2034
+sp.cex_code                                       2                      4                       4                       3                       3                       3                       3                       2
 sp.cex_code_at_end                                0                      0                       0                       0                       0                       0                       0                       0
-sp.received_db                                    16.83                  15.513                  15.694                  16.322                  16.561                  15.616                  15.882                  16.895
-sp.s11_worst_ghz                                  2.4                    2.48                    2.48                    2.4                     2.4                     2.4                     2.4                     2.48
+sp.received_db                                    16.721                 15.957                  16.135                  16.216                  16.469                  15.503                  15.783                  17.442
+sp.s11_worst_ghz                                  2.48                   2.4                     2.4                     2.48                    2.48                    2.48                    2.48                    2.4
 sp.tank_code                                      1                      3                       3                       2                       2                       2                       2                       1
-startup.core_n                                    0.0014166..0.0014167   0.0015765..0.0015766    0.0015933..0.0015933    0.0014979..0.0014981    0.0015025..0.0015027    0.0014186..0.0014188    0.0014233..0.0014235    0.0015928..0.0015934
-startup.core_p                                    0.0014166..0.0014167   0.0015765..0.0015766    0.0015933..0.0015933    0.0014979..0.0014981    0.0015025..0.0015027    0.0014186..0.0014188    0.0014233..0.0014235    0.0015928..0.0015934
-startup.reference                                 0.0001177..0.0001177   0.00013032..0.00013032  0.00013032..0.00013032  0.00012396              0.00012406..0.00012406  0.00011774..0.00011774  0.00011784..0.00011784  0.00013027..0.00013027
-startup.settled                                   6.0773e-06..6.477e-06  5.0179e-06..6.028e-06   5.0263e-06..6.0292e-06  5.6235e-06..6.6247e-06  5.511e-06..6.514e-06    5.7642e-06..6.7696e-06  5.647e-06..6.6531e-06   6.3259e-06..7.313e-06
-startup.startup_late_reference_current_error_pct  0.29858                0.81113                 1.884                   0.69474                 0.92226                 0.40507                 0.65295                 1.8909
-startup.startup_late_reference_settle_us          5.477                  5.028                   5.0292                  5.6247                  5.5141                  5.7696                  5.6531                  6.313
-startup.startup_late_reference_vcas_error_mv      0.001                  0.003                   0.003                   0.003                   0.005                   0.009                   0.01                    0.014
-startup.startup_vcas_op_v                         1.4352                 1.2888                  1.3021                  1.422                   1.3246                  1.3823                  1.2864                  1.4493
-startup.startup_with_supply_current_error_pct     0.3087                 0.81569                 1.889                   0.70906                 0.93469                 0.42273                 0.6696                  1.9325
-startup.startup_with_supply_settle_us             6.0773                 5.0179                  5.0263                  5.6235                  5.511                   5.7642                  5.647                   6.3259
-startup.startup_with_supply_vcas_error_mv         0.001                  0.004                   0.004                   0                       0.002                   0.005                   0.006                   0.006
-startup.vcas_end                                  1.4352..1.4352         1.2888..1.2888          1.3021..1.3021          1.422..1.422            1.3246..1.3246          1.3823..1.3823          1.2863..1.2863          1.4493..1.4493
-stress.cex_code                                   2                      5                       5                       3                       3                       3                       3                       3
+startup.core_n                                    0.0014147..0.0014148   0.0015742..0.0015743    0.0015909..0.001591     0.0014958..0.0014961    0.0015004..0.0015006    0.0014168..0.001417     0.0014215..0.0014217    0.0015905..0.0015911
+startup.core_p                                    0.0014147..0.0014148   0.0015742..0.0015743    0.0015909..0.001591     0.0014958..0.0014961    0.0015004..0.0015006    0.0014168..0.001417     0.0014215..0.0014217    0.0015905..0.0015911
+startup.reference                                 0.0001177..0.0001177   0.00013032..0.00013032  0.00013032              0.00012396..0.00012396  0.00012406..0.00012406  0.00011774..0.00011774  0.00011784..0.00011784  0.00013027..0.00013027
+startup.settled                                   6.0764e-06..6.462e-06  5.0155e-06..6.0265e-06  5.0255e-06..6.0277e-06  5.6224e-06..6.6236e-06  5.509e-06..6.513e-06    5.7632e-06..6.7684e-06  5.6457e-06..6.6522e-06  6.3226e-06..7.3116e-06
+startup.startup_late_reference_current_error_pct  0.16504                0.66445                 1.735                   0.55748                 0.78328                 0.27704                 0.52334                 1.7433
+startup.startup_late_reference_settle_us          5.462                  5.0265                  5.0277                  5.6236                  5.513                   5.7684                  5.6522                  6.3116
+startup.startup_late_reference_vcas_error_mv      0.003                  0.007                   0.005                   0.001                   0.006                   0.011                   0.009                   0.012
+startup.startup_vcas_op_v                         1.435                  1.2885                  1.3018                  1.4217                  1.3243                  1.382                   1.2861                  1.449
+startup.startup_with_supply_current_error_pct     0.17547                0.66938                 1.7416                  0.57058                 0.79562                 0.29592                 0.53979                 1.7816
+startup.startup_with_supply_settle_us             6.0764                 5.0155                  5.0255                  5.6224                  5.509                   5.7632                  5.6457                  6.3226
+startup.startup_with_supply_vcas_error_mv         0.002                  0.005                   0.004                   0.002                   0.004                   0.007                   0.005                   0.005
+startup.vcas_end                                  1.435..1.435           1.2884..1.2884          1.3018..1.3018          1.4217..1.4217          1.3243..1.3243          1.382..1.382            1.2861..1.2861          1.4489..1.449
+stress.cex_code                                   2                      4                       4                       3                       3                       3                       3                       2
 stress.cex_code_at_end                            0                      0                       0                       0                       0                       0                       0                       0
-stress.overstress_tank0_v                         0.018214               0.017234                0.017306                0.017622                0.017591                0.016701                0.016675                0.018187
-stress.overstress_trimmed_v                       0.018322               0.017109                0.017178                0.017705                0.017685                0.016767                0.016754                0.018362
+stress.overstress_tank0_v                         0.017531               0.017453                0.017536                0.017096                0.017054                0.016194                0.016151                0.018543
+stress.overstress_trimmed_v                       0.017604               0.017033                0.017084                0.016977                0.016879                0.016084                0.015992                0.01858
 stress.tank_code                                  1                      3                       3                       2                       2                       2                       2                       1
-tran.cex_code                                     2                      5                       5                       3                       3                       3                       3                       3
+tran.cex_code                                     2                      4                       4                       3                       3                       3                       3                       2
 tran.cex_code_at_end                              0                      0                       0                       0                       0                       0                       0                       0
-tran.core_current_error_n_pct                     0.32329                0.81525                 1.8883                  0.71399                 0.94007                 0.4327                  0.6785                  1.961
-tran.core_current_error_p_pct                     0.35305                0.83935                 1.9127                  0.74053                 0.96585                 0.45835                 0.70341                 1.9896
-tran.core_current_ma                              1.4174                 1.5769                  1.5937                  1.4986                  1.5031                  1.4193                  1.424                   1.5943
-tran.core_current_signed_error_pct                0.35305                0.83935                 1.9127                  0.74053                 0.96585                 0.45835                 0.70341                 1.9896
-tran.headroom_m1_v                                0.33469                0.34054                 0.38146                 0.33726                 0.36264                 0.29733                 0.32305                 0.49075
-tran.headroom_m3_v                                0.63411                0.54838                 0.86244                 0.76994                 0.73794                 0.58505                 0.55096                 0.8041
-tran.iref_v                                       1.0506                 0.93407                 0.93317                 1.0376                  0.93602                 1.0133                  0.91144                 0.98152
+tran.core_current_error_n_pct                     0.18834                0.66839                 1.7391                  0.57602                 0.80055                 0.30391                 0.54808                 1.8136
+tran.core_current_error_p_pct                     0.21869                0.69322                 1.7642                  0.60317                 0.82706                 0.33016                 0.57372                 1.843
+tran.core_current_ma                              1.4155                 1.5746                  1.5914                  1.4965                  1.5011                  1.4175                  1.4222                  1.592
+tran.core_current_signed_error_pct                0.21869                0.69322                 1.7642                  0.60317                 0.82706                 0.33016                 0.57372                 1.843
+tran.headroom_m1_v                                0.33489                0.3403                  0.38123                 0.33744                 0.36281                 0.29754                 0.32325                 0.49043
+tran.headroom_m3_v                                0.63504                0.54851                 0.86257                 0.77089                 0.73889                 0.58594                 0.55185                 0.80404
+tran.iref_v                                       1.0503                 0.93373                 0.93283                 1.0373                  0.9357                  1.013                   0.91113                 0.98119
 tran.reference_mw                                 0.19237                0.21263                 0.25988                 0.225                   0.225                   0.19237                 0.19237                 0.25988
-tran.supply_mw                                    4.8162                 5.2979                  6.5767                  5.6697                  5.6829                  4.8266                  4.8394                  6.6217
+tran.supply_mw                                    4.8101                 5.2905                  6.5676                  5.6623                  5.6754                  4.8208                  4.8335                  6.6127
 tran.tank_code                                    1                      3                       3                       2                       2                       2                       2                       1
 ================================================  =====================  ======================  ======================  ======================  ======================  ======================  ======================  ======================
