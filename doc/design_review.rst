@@ -252,7 +252,7 @@ held at each corner. Two further reviewers then read the plan for drawing the bi
 tank bank (R5) and for the whole IP as one macro (R6), working by hand arithmetic on the netlists
 and the stored run. R5-2 to R5-4 concern a power-up calibration by received level that was in a
 first plan and was dropped, so nothing was built for them. R6-1, R6-2 and R6-5 concern the macro,
-which is not drawn yet, and stay open there.
+and their rows give the macro's run at commit fd2bcf9.
 
 The "after" figures come from ``signoff run signoff/lna.toml`` at commit 1d2a51f, with all four
 blocks drawn and extracted, unless a row says otherwise.
@@ -338,15 +338,29 @@ blocks drawn and extracted, unless a row says otherwise.
      - Moving R_cm alone to a ground pin of its own leaves about 130 fF of the source node on vss
        and turns the common-mode source return capacitive from about 6 to 10 GHz.
      - high
-     - Open: the ground return belongs to the macro stage.
-     - ``stab_cm_feedback_budget`` in ``signoff/pending``.
+     - The core and both C_ex banks sit in an 81/53 substrate cut on ``vss_rf``, so R_cm and the
+       source nodes' substrate capacitance share one bond, and the pad, the mixer, the bias
+       block and the tank bank stay on vss. On the drawn macro the supply island (vdd and vss
+       moving together) still resonated against its two bonds near 9.2 GHz and, coupled to
+       ``vss_rf`` through about 47 fF of extraction, turned the return capacitive at 10 GHz;
+       vdd and vss now have three bonds each, the package requirement in the datasheet. Four
+       attempts are in the failure notes.
+     - Own row ``cm_source_return``: the least phase of the common-mode return at srcp, 0.1 to
+       10 GHz, with the gates following their sources, 1.8, 1.5, 2.3 and 2.2 deg at tt, ss_hot,
+       ff_cold and ss_hot_rc_low (above 0); ``stab``'s common-mode feedback ratio 0.24, 0.25,
+       0.22 and 0.25 at the board and 0.29, 0.29, 0.26 and 0.29 at the IP's pins (budget 0.5,
+       was 0.73 to 0.75); ``mu_cm`` 1.471 or more.
    * - R6-2
      - A flat macro nested inside ``.subckt lna`` leaves every inner-net probe on an unconnected
        net, because signoff rewrites names one level below the deck's top only.
      - high
-     - Open: the macro is not drawn yet. The four leaves sit one level below the deck's top, so
-       today's probes of the core and the bias block work.
-     - ``tran`` and ``stress`` at every corner on the extracted leaves.
+     - ``cells/lna.spice`` holds the top-level ``Xlna`` instance of ``lna_macro`` and the four
+       inductors, with no subcircuit around them, and the sensor and stress pair lists are
+       regenerated (the stress list now counts the LVT devices too).
+     - ``tests/test_probes.py`` maps every inner net that an amplifier deck probes to the
+       macro's schematic and, through ``signoff extract``, to its flat extraction; ``tran`` and
+       ``stress`` at every corner on the macro, and at tt with ``--schematic`` (commit fd2bcf9:
+       headroom 0.351 V, overstress +0.0167 V, cascode margin 0.589 V on the schematic).
    * - R6-3
      - The vcas branch's source from vdd keeps about 0.25 V at ss_hot, so a cascoded PMOS cannot
        serve and a short plain one copies 6 to 18% low.
@@ -370,9 +384,12 @@ blocks drawn and extracted, unless a row says otherwise.
    * - R6-5
      - The model holds the route capacitances at 5 fF, which the macro's routes will replace.
      - medium
-     - Open: the routes belong to the macro stage. Today's model and ``cells/lna.spice`` use the
-       same estimates.
-     - ``model_s11_fmin`` and ``cex_code`` at every corner.
+     - The trim bench lists ``lna_macro`` beside the leaves, and ``lna.routes`` takes each
+       route at inp, inn, srcp, srcn, outp and outn as the macro's capacitance on the net less
+       the leaves' own at its pins: 13.0, 11.1, 2.0, 1.9, 10.8 and 10.4 fF.
+     - ``model_s11_fmin`` 0.73, 0.67, 0.79 and 0.61% and ``cex_code`` 0 LSB at every corner; a
+       model test in which 20 fF on each gate moves the S11 minimum 2.68% at code 3 on the
+       extracted leaves' block runs at tt (2.10 to 3.74% over the codes).
 
 Review of the drawn blocks and of the plan for power-down and the macro
 -----------------------------------------------------------------------
@@ -382,8 +399,8 @@ rerun outside CI: held codes at -40 and 85 C, supply and reference ramps and dip
 off, 20 mismatch samples of ``tran`` and ``startup`` at ss_hot and at ss, 85 C, 1.62 V with low
 passives, mu from 10 MHz to 40 GHz, the stress pairs, and NF by a second method. R7-1 to R7-3
 come from those runs. A further reviewer then read the plan for power-down, the bias under
-mismatch, the macro and the RF views (R8-1 to R8-5). R8-2 concerns the macro, which is not
-drawn yet.
+mismatch, the macro and the RF views (R8-1 to R8-5). R8-2 concerns the macro, and its row gives
+the macro's runs.
 
 The "after" figures come from ``signoff run signoff/lna.toml`` at commit 79785ad (2026-12-25),
 with all four blocks drawn and extracted and four corners, unless a row says otherwise.
@@ -447,8 +464,12 @@ with all four blocks drawn and extracted and four corners, unless a row says oth
      - Listing the drawn macro was expected to hide the leaves' layouts from the model's block
        runs. Not a fault: a command bench gets each listed cell's own extraction.
      - none
-     - None needed. The macro is not drawn yet, so there is nothing to check.
-     - Open with the macro: ``trim`` on the macro and its ``cells.spice``.
+     - None needed.
+     - The run's ``cells.spice``: every deck bench's holds ``lna_macro`` "extracted by Magic" as
+       one flat subcircuit, and the trim bench's holds ``lna_core``, ``lna_cex_bank``,
+       ``lna_bias`` and ``lna_tank_bank`` each "extracted by Magic" beside it (``signoff sim
+       signoff/lna.toml sp noise stab stress tran startup power_down p1db trim --corner tt`` at
+       commit 0071bff).
    * - R8-3
      - A sampled core-current row at 6% would sit at a coin flip, and a sampled headroom row at
        ss_hot passes on the old circuit; the failing case is the low-passive crossing.
@@ -456,7 +477,9 @@ with all four blocks drawn and extracted and four corners, unless a row says oth
      - The core current's spread is a printed figure, not a row: ``tran`` prints the signed
        error. The headroom row is sampled at ss_hot_rc_low.
      - ``tran.core_current_signed_error_pct`` over the samples: sigma 2.84% at ss_hot (-3.3 to
-       +5.1%) and 3.03% at ss_hot_rc_low, in the datasheet; ``headroom_mismatch``.
+       +5.1%) and 3.03% at ss_hot_rc_low; on the macro (commit fd2bcf9, whose flat netlist
+       draws the samples in another device order) 3.68% (-4.2 to +4.6%) and 3.95%, in the
+       datasheet; ``headroom_mismatch``.
    * - R8-4
      - With LVT cascodes and the input gates held near 1 V while off, an LVT device per side
        would stand against vdd and leak 0.3 to 1.5 uA at ff, 85 C, 1.98 V.
@@ -479,7 +502,8 @@ Planted faults
 --------------
 
 The architecture's table of planted faults, as the faults now stand. Each is caught by the faults
-check of ``signoff run`` (run at commit 79785ad for ``lna`` and for ``signoff run
+check of ``signoff run`` (run at commit fd2bcf9 for ``lna``, where ``make layout`` rebuilds the
+patched leaf and the macro around it, and at commit 79785ad for ``signoff run
 signoff/lna_cex_bank.toml``, whose layout fault it holds).
 
 .. list-table::
@@ -492,7 +516,8 @@ signoff/lna_cex_bank.toml``, whose layout fault it holds).
    * - Both gate feeds of the bias block drawn 0.51 um long in place of 100 um
      - ``signoff/faults/bias_resistor.patch``: ``cells/lna_bias.spice`` and
        ``layout/lna_bias.tcl``, rebuilt by ``make layout``
-     - ``spec:nf`` at ss_hot and ss_hot_rc_low (NF 4.83 and 5.29 dB). The architecture's table
+     - ``spec:nf`` at ss_hot and ss_hot_rc_low (NF 4.74 and 5.30 dB; the feeds keep their gate
+       ends in place, so the macro stays LVS-clean). The architecture's table
        expected a feed 1 um long to read about 5.3 dB at tt and S11 of -11 to -12 dB, taking it as about 1 kohm; with its two
        heads it is about 1.9 kohm, and it read 3.78 dB at tt and 4.43 dB at ss_hot, which fails
        only the stretch row. The row stays ``spec:nf``; the slip is the shortest feed that the
@@ -501,12 +526,13 @@ signoff/lna_cex_bank.toml``, whose layout fault it holds).
        inverters drive their hold dividers whatever ``en`` does
      - ``signoff/faults/tank_divider_gating.patch``: ``cells/lna_tank_bank.spice`` and
        ``layout/lna_tank_bank.tcl``, rebuilt by ``make layout``
-     - ``spec:off_current`` at every corner (39.7, 31.0, 51.1 and 39.6 uA at tt, ss_hot, ff_cold
+     - ``spec:off_current`` at every corner (39.7, 31.0, 51.1 and 39.7 uA at tt, ss_hot, ff_cold
        and ss_hot_rc_low, with bit 0 low at tank code 2)
    * - C_ex bank units 1 and 4 swapped
      - ``signoff/faults/cex_units_swapped.patch``: ``cells/lna_cex_bank.spice`` and
        ``layout/lna_cex_bank.tcl``, rebuilt by ``make layout``
-     - ``spec:cex_code`` (3 LSB at tt), because the model holds the bank to its design weights
+     - ``spec:cex_code`` (3 LSB at tt and ss_hot_rc_low), because the model holds the bank to
+       its design weights
    * - A missing via to one MIM unit of the C_ex bank
      - ``signoff/faults/cex_missing_via.patch``: ``layout/lna_cex_bank.tcl``, rebuilt by
        ``make layout``

@@ -252,6 +252,20 @@ read 3.50, 4.36 and 2.64 dB at tt, ss_hot and ff_cold, so the fault check failed
 ``sp`` run of the same copy read S11 -7.7, -8.6 and -6.9 dB, so the fault is now aimed at the
 S11 row.
 
+Bias fault that cut the macro's gate routes
+-------------------------------------------
+
+In the first ``signoff run signoff/lna.toml`` on the drawn macro (commit 3415240) the bias fault
+was caught, but with NF 37 to 40 dB in place of about 4 to 5 dB. The shorter feeds moved their
+gate ends, so the macro's routes, drawn to the full-length feeds' ends, no longer met them:
+``signoff extract signoff/lna_macro.toml`` on a patched copy failed LVS with inp and inn each
+short of a resistor end, and the gates had no DC path to the bias. ``layout/lna_bias.tcl`` now
+keeps each feed's gate end where a 100 um feed puts it whatever the drawn length (the nominal GDS
+compares equal in KLayout's LayoutDiff), and the patched macro is LVS-clean. The noise deck on the
+patched copy then read 4.13, 4.74, 3.40 and 5.30 dB at tt, ss_hot, ff_cold and ss_hot_rc_low
+(``signoff sim signoff/lna.toml noise --corner tt,ss_hot,ff_cold,ss_hot_rc_low --samples 0``,
+2026-12-25). The other two amplifier faults leave the patched macro LVS-clean too.
+
 Start-up device that latched a second state
 -------------------------------------------
 
