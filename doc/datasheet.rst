@@ -341,8 +341,10 @@ resonated against its bonds near 9.2 GHz, the extraction coupled it to ``vss_rf`
 
 With the ports at the IP's pins and no series inductor, the differential input at
 ss_hot_rc_low reflects slightly more than it receives from 9.5 to 10 GHz (abs(Sdd11) up to
-1.008), so mu falls under 1 there. On the board, with L_G and the DC block, it is 1.0127. Keep a
-series inductor of the order of L_G between the pads and any source, as the board does.
+1.008), so mu falls under 1 there. On the board, with L_G and the DC block, it is 1.0127. The
+four leaves before the macro read the same at the pins (-1.011, the same pin sweep on the decks
+of commit 9ab069c). Keep a series inductor of the order of L_G between the pads and any source,
+as the board does.
 
 Power and reference budget
 --------------------------

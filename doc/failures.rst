@@ -242,6 +242,10 @@ out 0.394. These attempts followed, each ``stab`` on the extracted macro (2026-1
    inductive at every corner. This is the design, and the datasheet gives it as the package's
    ground requirement.
 
+For comparison, the design before the macro (the decks of commit 9ab069c, four extracted leaves,
+route estimates, one bond each for vdd and vss and no ``vss_rf``), given the same pin sweep,
+read 0.733 to 0.752 at the board and 0.891 to 0.946 at the pins over the four corners.
+
 Bias-resistor fault inside the noise row
 ----------------------------------------
 
