@@ -342,8 +342,8 @@ resonated against its bonds near 9.2 GHz, the extraction coupled it to ``vss_rf`
 With the ports at the IP's pins and no series inductor, the differential input at
 ss_hot_rc_low reflects slightly more than it receives from 9.5 to 10 GHz (abs(Sdd11) up to
 1.008), so mu falls under 1 there. On the board, with L_G and the DC block, it is 1.0127. The
-four leaves before the macro read the same at the pins (-1.011, the same pin sweep on the decks
-of commit 9ab069c). Keep a series inductor of the order of L_G between the pads and any source,
+four leaves before the macro read the same at the pins (-1.011, from a one-off copy of the decks
+of commit 9ab069c given the same pin sweep). Keep a series inductor of the order of L_G between the pads and any source,
 as the board does.
 
 Power and reference budget
@@ -372,8 +372,7 @@ Layout
 ================================  ==================  ===========  =========
 Block                             Size                Area         Wiring
 ================================  ==================  ===========  =========
-``lna_macro``, the whole IP       380.5 x 175.0 um    66600 um2    3012 fF
-but its inductors
+``lna_macro``, no inductors       380.5 x 175.0 um    66600 um2    3012 fF
 ``lna_core``                      33.3 x 18.5 um      615 um2      117 fF
 ``lna_cex_bank``, one per side    41.7 x 67.6 um      2835 um2     163 fF
 ``lna_tank_bank``                 45.0 x 156.2 um     7036 um2     488 fF

@@ -143,8 +143,8 @@ With the ports at the IP's pins, the differential mu stays at 1.007 or more at t
 ff_cold, but at ss_hot_rc_low it falls under 1 from 9.5 to 10 GHz (-1.008 at 10 GHz), where the
 differential input at the pad reflects slightly more than it receives (abs(Sdd11) up to 1.008).
 With the board's L_G and DC block in place it is 1.0127 there. The four leaves before the macro
-read the same at the pins (-1.011, the same deck's pin sweep on the decks of commit 9ab069c), so
-the macro's routes did not cause it. Keep a series inductor of the order of L_G between the pads
+read the same at the pins (-1.011, from a one-off copy of the decks of commit 9ab069c given the
+same pin sweep), so the macro's routes did not cause it. Keep a series inductor of the order of L_G between the pads
 and any source, as the board does; the `mu_dm` row holds on that board.
 
 The `startup` deck runs two transients from zero at each corner, one with vdd ramped in 100 ns
