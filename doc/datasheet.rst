@@ -157,8 +157,8 @@ vss_rf            ground      Ground of the core, both C_ex banks and R_cm, insi
 
 The code pins drive gates through 20 kohm inside the C_ex banks and inverters inside the tank
 bank, and ``en`` drives an inverter in each of the bias block and the tank bank and two gates
-of the bias block, so none draws DC current. The benches drive them all through 1 kohm. Each C_ex
-code pin carries 25.1 fF of route in the macro, and each tank code pin 0.9 fF.
+of the bias block, so none draws DC current. The benches drive them all through 1 kohm. The C_ex
+code pins carry 25.1, 33.2 and 27.7 fF of route in the macro, and each tank code pin 0.9 fF.
 
 Trimming
 --------
@@ -260,9 +260,9 @@ Where a cell holds two figures, the first is the model's and the second the tran
 
 The worst S11 minimum error falls on code 2 at every corner. The drawn bank's units do not step
 exactly on the design weights, and the model keeps to them on purpose: a bank whose units 1 and
-4 are swapped then shows up as a code error of 3 LSB instead of being followed. The error grew
-from 0.42 to 0.49% on the leaves with the 5 fF estimates to 0.61 to 0.79% on the macro, in the
-same direction as the review expected of the larger gate routes.
+4 are swapped then shows up as a code error of 3 LSB instead of being followed. The error was
+0.42 to 0.49% on the leaves with the 5 fF estimates (commit 79785ad) and is 0.61 to 0.79% on the
+macro. At the trimmed codes the model's minimum lies above the transistors' at every corner.
 
 Noise
 -----
@@ -406,7 +406,7 @@ inp        13.0 fF         5 fF      inn        11.1 fF         5 fF
 srcp       2.0 fF          5 fF      srcn       1.9 fF          5 fF
 outp       10.8 fF         10 fF     outn       10.4 fF         10 fF
 vcas       18.5 fF         10 fF     en         43.7 fF         none
-cex0       25.1 fF         none      tank0      0.9 fF          none
+cex0..2    25.1/33.2/27.7  none      tank0, 1   0.9 fF          none
 =========  ==============  ========  =========  ==============  ========
 
 Every port is labelled on metal in the top cell. The positions are the labels' centres from the

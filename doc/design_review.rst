@@ -349,7 +349,8 @@ blocks drawn and extracted, unless a row says otherwise.
        10 GHz, with the gates following their sources, 1.8, 1.5, 2.3 and 2.2 deg at tt, ss_hot,
        ff_cold and ss_hot_rc_low (above 0); ``stab``'s common-mode feedback ratio 0.24, 0.25,
        0.22 and 0.25 at the board and 0.29, 0.29, 0.26 and 0.29 at the IP's pins (budget 0.5,
-       was 0.73 to 0.75); ``mu_cm`` 1.471 or more.
+       was 0.73 to 0.75); ``mu_cm`` 1.471 or more; over 8 mismatch samples at ss_hot (a
+       one-off sampled copy of the row, commit 0604a84) the least phase is 1.45 to 1.52 deg.
    * - R6-2
      - A flat macro nested inside ``.subckt lna`` leaves every inner-net probe on an unconnected
        net, because signoff rewrites names one level below the deck's top only.

@@ -137,7 +137,9 @@ lies at 0.1 GHz, where R_cm dominates. The common-mode feedback ratio
 abs(S12 S21)/(1 - abs(S11)^2 - abs(S22 - D S11*)) reads 0.24, 0.25, 0.22 and 0.25 at the board
 and 0.29, 0.29, 0.26 and 0.29 at the pins (tt, ss_hot, ff_cold, ss_hot_rc_low), under the
 design's budget of 0.5. This needs the package's grounds of section Layout: `vss_rf` on a bond
-of its own, and vdd and vss on three bonds each.
+of its own, and vdd and vss on three bonds each. Over 8 mismatch samples at ss_hot, the corner with
+the least phase (`signoff sim` of a one-off copy of `signoff/lna.toml` with the row sampled, at
+commit 0604a84), the least phase is 1.45 to 1.52 deg and the ratio 0.243 to 0.252.
 
 With the ports at the IP's pins, the differential mu stays at 1.007 or more at tt, ss_hot and
 ff_cold, but at ss_hot_rc_low it falls under 1 from 9.5 to 10 GHz (-1.008 at 10 GHz), where the
@@ -235,7 +237,7 @@ leaves' own capacitance (the net's capacitance in the macro less the leaves' own
 | srcp | 2.0 fF | 5 fF | srcn | 1.9 fF | 5 fF |
 | outp | 10.8 fF | 10 fF | outn | 10.4 fF | 10 fF |
 | vcas | 18.5 fF | 10 fF | en | 43.7 fF | none |
-| cex0 (each code pin alike) | 25.1 fF | none | scm, tcm, iref | 0.8, 0.4, 0.4 fF | none |
+| cex0, cex1, cex2 | 25.1, 33.2, 27.7 fF | none | scm, tcm, iref | 0.8, 0.4, 0.4 fF | none |
 
 Every port is labelled on metal in the top cell. The positions are the labels' centres from the
 macro's lower-left corner, in um:
