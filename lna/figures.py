@@ -204,12 +204,12 @@ def stab_sweep(path, ports):
     """Frequency and S matrix of one stability sweep, checked for span and density."""
     frequency, s = measure.read_sparameters(path, ports)
     progress(f"read {frequency.size} points from {path}")
-    frequency, keep = stab_span(path, frequency)
-    return frequency, s[keep]
+    frequency, keep, density = stab_span(path, frequency)
+    return frequency, s[keep], density
 
 
 def stab_span(path, frequency):
-    """The sweep's points inside 0.1 to 10 GHz, after checking its span and density."""
+    """The sweep's points inside 0.1 to 10 GHz and their density, after checking both."""
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise measure.MeasurementError(f"{path}: frequency must rise strictly through the sweep")
     if frequency[0] > STAB_START_HZ * (1 + TOLERANCE) or frequency[-1] < STAB_STOP_HZ * (1 - TOLERANCE):
@@ -221,7 +221,7 @@ def stab_span(path, frequency):
     if density < STAB_POINTS_PER_DECADE * (1 - TOLERANCE):
         raise measure.MeasurementError(
             f"{path}: sweep has {density:.1f} points per decade at its sparsest, under {STAB_POINTS_PER_DECADE}")
-    return frequency[keep], keep
+    return frequency[keep], keep, density
 
 
 def stab(folder):
@@ -230,7 +230,7 @@ def stab(folder):
     # Mu and feedback ratio of each mode, at the board and at the IP's pins
     sweeps = (("", folder / "stab_sparams.txt", 4), ("_pins", folder / "stab_sparams_pins.txt", (5, 6, 3, 4)))
     for suffix, path, ports in sweeps:
-        frequency, s = stab_sweep(path, ports)
+        frequency, s, density = stab_sweep(path, ports)
         sdd, scc = measure.mixed_mode(s)
         progress(f"converted {frequency.size} points of {path.name} to mixed mode")
         ghz = frequency / 1e9
@@ -240,13 +240,13 @@ def stab(folder):
             results[f"fb_{mode}{suffix}_max"], results[f"fb_{mode}{suffix}_max_ghz"] = measure.worst(
                 measure.feedback_ratio(network), ghz, "max")
         if not suffix:
-            results["stab_points_per_decade"] = 1.0 / np.max(np.diff(np.log10(frequency)))
+            results["stab_points_per_decade"] = density
 
     # Common-mode source return with the IP off, which must stay inductive
     path = folder / "stab_return.txt"
     data = measure.read_wrdata(path, ["frequency", "zret_re", "zret_im"])
     progress(f"read {data['frequency'].size} points from {path}")
-    frequency, keep = stab_span(path, data["frequency"])
+    frequency, keep, _ = stab_span(path, data["frequency"])
     impedance = data["zret_re"][keep] + 1j * data["zret_im"][keep]
     phase = np.degrees(np.angle(impedance))
     ghz = frequency / 1e9
