@@ -385,7 +385,7 @@ DRC and LVS in their own sign-off configurations. The sizes are those that ``mak
 prints and the areas those of each configuration's ``signoff run``, the leaves' at commit
 79785ad (their drawings have not changed since) and the macro's at commit 3415240, whose drawing
 is that of fd2bcf9. The wiring column is the sum of the extracted wire capacitors (``signoff
-extract`` at the same commits). The inductors are off the macro: L_G is off-chip, and Ls and the
+extract``, the leaves' at commit 79785ad and the macro's at fd2bcf9). The inductors are off the macro: L_G is off-chip, and Ls and the
 tank inductors are lumped models with a Q of 10 on the macro's pins.
 
 The core sits at the centre with its p side up. Both C_ex banks are turned a quarter so that
@@ -396,7 +396,8 @@ images: the gates rise from the core on metal3 and metal4 to the banks' g, the b
 feeds reach them on metal5, and the outputs run on metal5 to the tank bank's rails. A substrate
 cut (81/53) covers the core and both banks, whose tap rings are joined on metal1 to ``vss_rf``.
 The routes add this capacitance to the leaves' own (the net's capacitance in the macro less the
-leaves' at the pins joined there):
+leaves' at the pins joined there, from ``signoff extract`` of each configuration at commit
+fd2bcf9; the trim bench of the sign-off run prints the same for inp to outn):
 
 =========  ==============  ========  =========  ==============  ========
 Net        Route           Former    Net        Route           Former
@@ -410,7 +411,8 @@ cex0..2    25.1/33.2/27.7  none      tank0, 1   0.9 fF          none
 =========  ==============  ========  =========  ==============  ========
 
 Every port is labelled on metal in the top cell. The positions are the labels' centres from the
-macro's lower-left corner, in um. The code, ``en`` and ``vdd`` pins sit at the bottom edge; the
+macro's lower-left corner, in um, read from the GDS that ``make layout`` draws at commit fd2bcf9.
+The code, ``en`` and ``vdd`` pins sit at the bottom edge; the
 RF and inductor pins lie inside the outline on the routes that they end, so a connection drops
 onto them from the metal above (``srcp`` and ``srcn`` are on metal3 between the core and the
 banks).

@@ -217,8 +217,9 @@ devices of the two C_ex banks, and NF 1.71 dB. The same deck at -39 C
 The sizes are those that `make layout` prints, and the areas those that `signoff run` reports for
 each block's own configuration, the leaves' at commit 79785ad (their drawings have not changed
 since; the bias block's script was reworded at fd2bcf9 and its GDS compares equal in KLayout's
-LayoutDiff) and the macro's at commit 3415240, whose drawing is that of fd2bcf9. The wiring capacitance is the sum of the
-extracted wire capacitors in `signoff extract` of each configuration at the same commits.
+LayoutDiff) and the macro's at commit 3415240, whose drawing is that of fd2bcf9. The wiring
+capacitance is the sum of the extracted wire capacitors in `signoff extract` of each
+configuration, the leaves' at commit 79785ad and the macro's at fd2bcf9.
 
 `layout/lna_macro.tcl` reads the four leaves' GDS, places them and draws the routes between them.
 The core sits at the centre with its p side up, both C_ex banks are turned a quarter so that
@@ -229,7 +230,9 @@ images. The gates rise from the core on metal3 and metal4 to the banks' g, the b
 reach them on metal5, and the outputs run on metal5 to the tank bank's rails. A substrate cut
 (81/53) covers the core and both banks, whose tap rings are joined on metal1 to the `vss_rf` pin;
 the bias block and the tank bank tap `vss`. The macro's extraction adds these routes to the
-leaves' own capacitance (the net's capacitance in the macro less the leaves' own at its pins):
+leaves' own capacitance (the net's capacitance in the macro less the leaves' own at its pins, from
+`signoff extract` of each configuration at commit fd2bcf9; the trim bench of the sign-off run
+prints the same for inp to outn):
 
 | net | route capacitance | former estimate | net | route capacitance | former estimate |
 |---|---|---|---|---|---|
@@ -240,7 +243,8 @@ leaves' own capacitance (the net's capacitance in the macro less the leaves' own
 | cex0, cex1, cex2 | 25.1, 33.2, 27.7 fF | none | scm, tcm, iref | 0.8, 0.4, 0.4 fF | none |
 
 Every port is labelled on metal in the top cell. The positions are the labels' centres from the
-macro's lower-left corner, in um:
+macro's lower-left corner, in um, read from `build/layout/lna_macro.gds` as `make layout` draws it
+at commit fd2bcf9:
 
 | pin | x, y | layer | pin | x, y | layer |
 |---|---|---|---|---|---|
