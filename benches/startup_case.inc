@@ -1,10 +1,16 @@
 * poplna start-up figures at the end of one run
-* Needs vcas_op from the operating point of benches/startup.spice.
+* Needs vcas_op from the operating point of benches/startup.spice and arrival, the end of the
+* reference's ramp.
 .control
-meas tran core_p find i(l.xls_p.l1) at=12u
-meas tran core_n find i(l.xls_n.l1) at=12u
-meas tran reference find i(viref_pin) at=12u
-meas tran vcas_end find v(xlna.vcas) at=12u
+let last = length(time) - 1
+let core_p = i(l.xls_p.l1)[last]
+let core_n = i(l.xls_n.l1)[last]
+let reference = i(viref_pin)[last]
+let vcas_end = v(xlna.vcas)[last]
+if reference = 0
+  echo "startup: no reference current at the end of the run"
+  quit 1
+end
 
 * core current per side against 12 times the reference, and vcas against its operating point
 let error_p = 100 * abs(core_p / (12 * reference) - 1)
@@ -15,7 +21,8 @@ if error_n > current_error
 end
 let vcas_error = 1e3 * abs(vcas_end - $vcas_op)
 
-* time at which the p side's current comes within 3% of its end value
+* time from the reference's arrival to the p side's current within 3% of its end value
 let within = 0.97 * core_p
 meas tran settled when i(l.xls_p.l1)=$&within rise=last
+let settle_us = 1e6 * (settled - $arrival)
 .endc

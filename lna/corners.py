@@ -1,6 +1,7 @@
 """Corner coverage of a signoff run: every row has a figure where it must."""
 
 import csv
+import itertools
 import sys
 import tomllib
 from pathlib import Path
@@ -29,21 +30,34 @@ def read_configuration(path, parents=()):
     return merged
 
 
+def conditions(row):
+    """A row's `at` conditions as the words of each run's place, one string per combination."""
+    at = row.get("at", {})
+    names = sorted(at, key=str.lower)
+    values = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return [" ".join(f"{name.lower()}={value}" for name, value in zip(names, combination))
+            for combination in itertools.product(*values)]
+
+
 def expected_places(limits):
-    """Each row's places: its corners, or 'CORNER sample N' for a mismatch row."""
+    """Each row's places: its corners with its conditions, and 'sample N' for a mismatch row."""
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not corners:
         raise ValueError("the limits name no corner")
     places = {}
     for row in limits.get("spec", []):
         samples = row.get("samples")
+
+        # Mismatch samples run at the row's own corners, or else at the typical corner
         if samples:
-            # Mismatch samples run at the row's own corners, or else at the typical corner
             row_corners = row.get("corners", ["tt"])
-            places[row["name"]] = [f"{corner} sample {index}" for corner in row_corners
-                                   for index in range(1, samples + 1)]
+            suffixes = [f"sample {index}" for index in range(1, samples + 1)]
         else:
-            places[row["name"]] = list(row.get("corners", corners))
+            row_corners = row.get("corners", corners)
+            suffixes = [""]
+        places[row["name"]] = [" ".join(word for word in (corner, condition, suffix) if word)
+                               for corner in row_corners for condition in conditions(row)
+                               for suffix in suffixes]
     return places
 
 

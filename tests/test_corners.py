@@ -108,3 +108,15 @@ def test_sampled_row_at_its_own_corner():
     print(places)
     assert places["margin_mismatch"] == ["ss_hot sample 1", "ss_hot sample 2"]
     assert places["nf_mismatch"] == ["tt sample 1", "tt sample 2"]
+
+
+def test_row_conditions_name_each_place():
+    limits = {"corner": [{"name": "tt"}, {"name": "ss_hot"}],
+              "spec": [{"name": "startup_mismatch", "samples": 2, "corners": ["ss_hot"],
+                        "at": {"temp": -40}},
+                       {"name": "swing", "at": {"vdd": [1.62, 1.98], "Cload": "1p"}}]}
+    places = corners.expected_places(limits)
+    print(places)
+    assert places["startup_mismatch"] == ["ss_hot temp=-40 sample 1", "ss_hot temp=-40 sample 2"]
+    assert places["swing"] == ["tt cload=1p vdd=1.62", "tt cload=1p vdd=1.98",
+                               "ss_hot cload=1p vdd=1.62", "ss_hot cload=1p vdd=1.98"]
