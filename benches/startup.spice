@@ -55,6 +55,8 @@ set current_worst = "$&current_error"
 set vcas_worst = "$&vcas_error"
 set sequence_worst = "0"
 echo "startup_with_supply_current_error_pct = $&current_error"
+echo "startup_with_supply_core_p_ua = $&core_p_ua"
+echo "startup_with_supply_core_n_ua = $&core_n_ua"
 echo "startup_with_supply_vcas_error_mv = $&vcas_error"
 echo "startup_with_supply_settle_us = $&settle_us"
 .endc
@@ -70,6 +72,8 @@ tran 1n 12u 0 10n
 .include benches/startup_worst.inc
 .control
 echo "startup_late_reference_current_error_pct = $&current_error"
+echo "startup_late_reference_core_p_ua = $&core_p_ua"
+echo "startup_late_reference_core_n_ua = $&core_n_ua"
 echo "startup_late_reference_vcas_error_mv = $&vcas_error"
 echo "startup_late_reference_settle_us = $&settle_us"
 .endc
@@ -87,6 +91,8 @@ tran 1n 22u 0 10n
 .include benches/startup_worst.inc
 .control
 echo "startup_slow_ramp_current_error_pct = $&current_error"
+echo "startup_slow_ramp_core_p_ua = $&core_p_ua"
+echo "startup_slow_ramp_core_n_ua = $&core_n_ua"
 echo "startup_slow_ramp_vcas_error_mv = $&vcas_error"
 .endc
 
@@ -103,6 +109,8 @@ tran 1n 22u 0 10n
 .include benches/startup_worst.inc
 .control
 echo "startup_later_reference_current_error_pct = $&current_error"
+echo "startup_later_reference_core_p_ua = $&core_p_ua"
+echo "startup_later_reference_core_n_ua = $&core_n_ua"
 echo "startup_later_reference_vcas_error_mv = $&vcas_error"
 echo "startup_later_reference_settle_us = $&settle_us"
 

@@ -20,6 +20,8 @@ if error_n > current_error
   let current_error = error_n
 end
 let vcas_error = 1e3 * abs(vcas_end - $vcas_op)
+let core_p_ua = 1e6 * core_p
+let core_n_ua = 1e6 * core_n
 
 * time from the reference's arrival to the p side's current within 3% of its end value
 let within = 0.97 * core_p
