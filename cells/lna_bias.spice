@@ -79,15 +79,18 @@ XRshl3 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRshl4 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * start-up
-* The copy needs vcas and vcas needs the copy, so every current can also sit at zero. While
-* vcas is under about 1 V, this inverter turns the start-up device on, which pulls the mirror
-* on hard. Biased, vcas stands near the PMOS threshold below vdd, so the start-up device is
-* off, but the inverter's PMOS still conducts a little: 2.6 uA at ff_cold.
-XMsensep nstart vcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsensen nstart vcas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMstart pbias nstart nstarten vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* en in series, so the start-up device cannot pull the mirror on while the block is off
-XMstarten nstarten en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The copy needs vcas and vcas needs the copy, so the loop can rest at zero or, with mismatch
+* between the copy's cascode and the level diode, at a few uA where the level shift's drop no
+* longer outruns their Vgs difference. 4 fingers of the mirror are held against a long nfet on
+* the replica's gate, which carries 24 to 38% of what they carry when biased. Below that the
+* long nfet wins, nsense falls and the start-up pfet drives vraw up. Above it the level shift
+* has 70 mV or more in hand, so the loop rises alone. Biased, nsense sits within 20 mV of vdd
+* and the start-up pfet is off.
+XMsensep nsense pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMsensen nsense iref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMstart vraw nsense vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nsense held at vdd while en is low, so the start-up device stays off
+XMsenseoff nsense en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 * With en low the mirror's gate goes to vdd, vcas to vss and the replica's gate to vss, so

@@ -192,7 +192,7 @@ if {[catch {
 
     # Substrate tap under the plane's upper edge
     set tap_y [expr {$field_top + 0.9}]
-    tap 0 $tap_y [expr {$cluster_x + 13.5}] [expr {$tap_y + 0.7}]
+    tap 0 $tap_y [expr {3 * $pitch_x - 0.4}] [expr {$tap_y + 0.7}]
     for {set x 2.0} {$x < $cluster_x + 13.0} {set x [expr {$x + 8.0}]} {
         via1 $x [expr {$tap_y + 0.35}]
         via2 $x [expr {$tap_y + 0.35}]
@@ -291,11 +291,10 @@ if {[catch {
     rect m1 $string_vss [expr {$string_tap - 0.35}] [expr {$first_x - 2.6}] [expr {$string_tap + 0.35}]
 
     # Cascoded replica, copy and level diode
-    # Inner row: rinA, rinB, the four copy fingers, level and the inverter's nfet. Cascode row:
-    # repA, repB and cc over the first three, the start-up device over the level diode and its
-    # enable device over the inverter's nfet. Each device's left stripe is its drain and leaves
-    # upward, its right stripe is its source and leaves downward. Each copy leg joins its
-    # two fingers' middle stripes on metal1.
+    # Inner row: rinA, rinB, the four copy fingers and level. Cascode row: repA, repB and cc over
+    # the first three. Each device's left stripe is its drain and leaves upward, its right stripe
+    # is its source and leaves downward. Each copy leg joins its two fingers' middle stripes on
+    # metal1.
     set inner_y [expr {$strip_y + 14.0}]
     set cascode_y [expr {$inner_y + 4.4}]
     set mid_y [expr {$inner_y + 2.2}]
@@ -314,10 +313,7 @@ if {[catch {
     foreach name {xmrepa xmrepb} column {0 1} {
         nfet $name 2 0.15 [lindex $x $column] $cascode_y sky130_fd_pr__nfet_01v8_lvt
     }
-    foreach name {xmcc xmstart xmstarten} column {2 6 7} {
-        nfet $name 2 0.15 [lindex $x $column] $cascode_y
-    }
-    nfet xmsensen 0.42 1 $x7 $inner_y
+    nfet xmcc 2 0.15 $x2 $cascode_y
 
     # Take the stripes to their lines
     foreach column {0 1 2 4 6} {
@@ -336,21 +332,19 @@ if {[catch {
         rect m1 $right [expr {$inner_y - 0.3}] [expr {$right + $column_pitch - 0.21}] [expr {$inner_y + 0.3}]
         label $net c m1
     }
-    foreach column {0 1 2 6} {
+    foreach column {0 1 2} {
         set left [expr {[lindex $x $column] - 0.22}]
         set right [expr {[lindex $x $column] + 0.22}]
         via1 $left [expr {$cascode_y + 0.75}]
         vline m2 $left [expr {$cascode_y + 0.75}] $top_y 0.2
-        if {$column < 3} {
-            via1 $right [expr {$cascode_y - 0.75}]
-            vline m2 $right [expr {$cascode_y - 0.75}] $mid_y 0.2
-        }
+        via1 $right [expr {$cascode_y - 0.75}]
+        vline m2 $right [expr {$cascode_y - 0.75}] $mid_y 0.2
     }
     hline m2 [expr {$x0 - 0.32}] [expr {$x1 + 0.32}] $mid_y 0.3
     hline m2 [expr {$x2 - 0.32}] [expr {$x4 - 0.12}] $mid_y 0.3
     hline m2 [expr {$x6 - 0.32}] [expr {$x6 - 0.12}] $mid_y 0.3
     hline m2 [expr {$x0 - 1.0}] [expr {$x1 - 0.12}] $top_y 0.3
-    hline m2 [expr {$x2 - 0.32}] [expr {$x6 - 0.12}] $top_y 0.3
+    hline m2 [expr {$x2 - 0.32}] [expr {$x2 + 0.9}] $top_y 0.3
     hline m2 [expr {$x0 - 4.2}] [expr {$x1 + 0.32}] $nsrc_y 0.3
     hline m2 [expr {$x0 - 5.0}] [expr {$x6 + 0.32}] $nshift_y 0.3
 
@@ -366,7 +360,6 @@ if {[catch {
     hline m1 [expr {$x0 - 0.145}] [expr {$x5 + 0.145}] [expr {$inner_y + 1.275}] 0.23
     hline m1 [expr {$x0 - 0.145}] [expr {$x2 + 0.145}] [expr {$cascode_y - 1.275}] 0.23
     hline m1 [expr {$x6 - 0.3}] [expr {$x6 + 0.3}] [expr {$inner_y - 1.275}] 0.23
-    hline m1 [expr {$x6 - 0.3}] [expr {$x6 + 0.3}] [expr {$cascode_y - 1.275}] 0.23
     rect m1 [expr {$x0 - 1.06}] [expr {$iref_bar - 0.115}] [expr {$x5 + 0.145}] [expr {$iref_bar + 0.115}]
     rect m1 [expr {$x0 - 2.06}] [expr {$vcas_bar - 0.115}] [expr {$x2 + 0.145}] [expr {$vcas_bar + 0.115}]
     set iref_x [expr {$x0 - 0.9}]
@@ -378,21 +371,8 @@ if {[catch {
     stack $vcas_x $vcas_bar 4
     vline m4 $vcas_x $vcas_y $vcas_bar 0.6
 
-    # Start-up device, its enable device and the inverter nfet
-    # The start-up gate and the inverter's drain share one metal2 riser to the channel.
-    set nstart_x [expr {$x7 - 0.645}]
-    rect m1 [expr {$x6 - 0.145}] [expr {$vcas_bar - 0.115}] [expr {$nstart_x + 0.16}] [expr {$vcas_bar + 0.115}]
-    via1 $nstart_x $vcas_bar
-    via1 $nstart_x $inner_y
+    # Tap column beside the level diode
     set tap_x [expr {$x7 + 1.6}]
-    rect m1 [expr {$x6 + 0.105}] [expr {$cascode_y - 0.5}] [expr {$x7 - 0.105}] [expr {$cascode_y + 0.5}]
-    rect m1 [expr {$x7 + 0.105}] [expr {$cascode_y - 0.5}] $tap_x [expr {$cascode_y + 0.5}]
-    rect m1 [expr {$x7 + 0.53}] [expr {$inner_y - 0.21}] $tap_x [expr {$inner_y + 0.21}]
-    hline m1 [expr {$x7 - 0.145}] [expr {$x7 + 0.45}] $vcas_bar 0.23
-    set en_y [expr {$cascode_y - 1.32}]
-    set en_x [expr {$x7 + 0.55}]
-    hline m1 [expr {$x7 - 0.145}] [expr {$en_x + 0.16}] [expr {$cascode_y - 1.275}] 0.23
-    via1 $en_x $en_y
     set cluster_top [expr {$top_y + 0.6}]
     # Run both tap columns down to the tap under the plane, so every source reaches vss on metal
     tap $tap_x $tap_y [expr {$tap_x + 0.7}] $cluster_top
@@ -428,12 +408,6 @@ if {[catch {
     stack $filter_x $filter_bottom 3
     vline m3 $vcas_x $vcas_bar $vcas_line 0.5
 
-    # Inverter gate from the vcas line
-    set sense_gate_x [expr {$x7 + 0.05}]
-    via2 $sense_gate_x $vcas_line
-    vline m2 $sense_gate_x $vcas_line [expr {$inner_y + 0.53}] 0.2
-    via1 $sense_gate_x [expr {$inner_y + 0.53}]
-
     # Replica and copy sources to their strings
     set nsrc_x [expr {$x0 - 4.0}]
     set nshift_x [expr {$x0 - 4.8}]
@@ -462,7 +436,7 @@ if {[catch {
     pfet xmpd 480 1 $mirror_nf $mirror_x $mirror_y
     pfet xmps 480 1 $mirror_nf $ps_x $mirror_y
     set sense_x [expr {$ps_x + $mirror_w + 2.0}]
-    pfet xmsensep 1 0.15 1 $sense_x [expr {$mirror_y + 4.0}]
+    pfet xmsenseoff 1 0.15 1 $sense_x [expr {$mirror_y + 4.0}]
     set well_right [expr {$sense_x + 6.9}]
     rect nwell [expr {$mirror_x - 0.2}] $mirror_y $well_right [expr {$mirror_y + 12.2}]
     ntap $mirror_x [expr {$mirror_y + 11.35}] [expr {$well_right - 0.3}] [expr {$mirror_y + 11.85}]
@@ -500,30 +474,94 @@ if {[catch {
     vline m2 $right_x $source_y $tap_mid 0.3
     via1 $right_x $tap_mid
 
-    # Inverter pfet: source up to the tap, gate and drain down to the channel
+    # nsense hold-off pfet: source up to the tap, drain down to the channel, gate to en
     set sense_left [expr {$sense_x + 0.325}]
     set sense_right [expr {$sense_x + 0.765}]
     set sense_mid [expr {$mirror_y + 5.0}]
     rect m1 [expr {$sense_x - 0.6}] [expr {$sense_mid + 0.2}] [expr {$sense_left + 0.115}] [expr {$sense_mid + 0.5}]
     rect m1 [expr {$sense_x - 0.6}] [expr {$sense_mid + 0.2}] [expr {$sense_x - 0.3}] $tap_mid
     set sense_gate [expr {$mirror_y + 4.18}]
-    rect m1 [expr {$sense_x - 0.5}] [expr {$sense_gate - 0.115}] [expr {$sense_x + 0.69}] [expr {$sense_gate + 0.115}]
-    via1 [expr {$sense_x - 0.5}] $sense_gate
+    hline m1 [expr {$sense_x + 0.4}] [expr {$sense_x + 2.645}] $sense_gate 0.23
     via1 $sense_right $sense_mid
     hline m1 [expr {$sense_x + 0.245}] [expr {$sense_x + 0.845}] [expr {$mirror_y + 5.82}] 0.23
 
-    # Channel under the mirror: vcas and nstart on metal3
+    # Start-up island between the level shift and the gate filter
+    # The start-up pfet and the 4-finger copy of the mirror share an n-well. Below them the
+    # long nfet that the reference sets ends on the substrate tap row. vdd and pbias come
+    # down from the mirror's source track and gate line, on metal3 over the mirror and on
+    # metal2 across the channel.
+    set startup_x [expr {$filter_x + 1.9}]
+    set startup_y [expr {$inner_y + 5.68}]
+    set copy_x [expr {$startup_x + 2.0}]
+    set copy_y [expr {$inner_y + 2.18}]
+    pfet xmstart 2 0.5 1 $startup_x $startup_y
+    pfet xmsensep 40 1 4 $copy_x $copy_y
+    rect nwell [expr {$startup_x - 0.2}] [expr {$copy_y - 0.2}] [expr {$copy_x + 6.8}] [expr {$copy_y + 11.2}]
+    ntap [expr {$copy_x + 6.1}] [expr {$copy_y + 1.4}] [expr {$copy_x + 6.6}] [expr {$copy_y + 9.85}]
+
+    # Sources and the n-well tap on a vdd line
+    set vdd_line [expr {$copy_y + 9.6}]
+    foreach offset {0.325 2.905 5.485 6.35} {
+        via1 [expr {$copy_x + $offset}] $vdd_line
+    }
+    set startup_source [expr {$startup_x + 1.115}]
+    via1 $startup_source [expr {$startup_y + 1.7}]
+    vline m2 $startup_source [expr {$startup_y + 1.7}] $vdd_line 0.2
+    hline m2 $startup_source [expr {$copy_x + 6.35}] $vdd_line 0.3
+    set riser_y [expr {$mirror_y + 0.48}]
+    set vdd_riser [expr {$copy_x + 1.1}]
+    via2 $vdd_riser $source_y
+    vline m3 $vdd_riser $source_y $riser_y 0.3
+    via2 $vdd_riser $riser_y
+    vline m2 $vdd_riser $riser_y $vdd_line 0.3
+
+    # Copy gates along the top, up to the mirror's gate line
+    set copy_gate [expr {$copy_y + 10.82}]
+    set pbias_riser [expr {$copy_x + 3.5}]
+    hline m1 [expr {$copy_x + 0.49}] [expr {$copy_x + 5.32}] $copy_gate 0.23
+    via1 $pbias_riser $copy_gate
+    vline m2 $pbias_riser $copy_gate $riser_y 0.2
+    via2 $pbias_riser $riser_y
+    vline m3 $pbias_riser $riser_y $gate_y 0.3
+    stack $pbias_riser $gate_y 3
+
+    # Start-up drain on vraw, from the level shift's head
+    rect m1 [expr {$filter_x + 0.125}] [expr {$head - 0.2}] [expr {$startup_x + 0.44}] [expr {$head + 0.2}]
+
+    # Reference-set nfet, its source to the tap row and its gate up to the filter's top plate
+    set sensen_x [expr {$copy_x + 3.0}]
+    set sensen_y [expr {$strip_y + 6.6}]
+    nfet xmsensen 0.42 6 $sensen_x $sensen_y
+    rect m1 [expr {$sensen_x + 3.03}] [expr {$sensen_y - 0.21}] [expr {$sensen_x + 3.9}] [expr {$sensen_y + 0.21}]
+    rect m1 [expr {$sensen_x + 3.6}] [expr {$tap_y + 0.35}] [expr {$sensen_x + 3.9}] [expr {$sensen_y + 0.21}]
+    set sensen_gate [expr {$sensen_y + 0.465}]
+    stack [expr {$sensen_x + 1.5}] $sensen_gate 4
+    hline m4 [expr {$sensen_x + 1.5}] [expr {3 * $pitch_x + 2.0}] $sensen_gate 0.6
+
+    # nsense: the copy's drains, the long nfet's drain and the start-up gate, out to the channel
+    set nsense_y [expr {$copy_y + 1.4}]
+    set nsense_x [expr {$copy_x + 7.0}]
+    foreach offset {1.615 4.195} {
+        via1 [expr {$copy_x + $offset}] $nsense_y
+    }
+    set startup_gate_x [expr {$startup_x + 0.72}]
+    via1 $startup_gate_x [expr {$startup_y + 0.18}]
+    vline m2 $startup_gate_x $nsense_y [expr {$startup_y + 0.18}] 0.2
+    set sensen_drain [expr {$sensen_x - 3.145}]
+    via1 $sensen_drain $sensen_y
+    vline m2 $sensen_drain $sensen_y $nsense_y 0.2
+    hline m2 $startup_gate_x $nsense_x $nsense_y 0.3
+
+    # Channel under the mirror: vcas and nsense on metal3
     set channel_vcas [expr {$strip_top + 1.6}]
-    set channel_nstart [expr {$strip_top + 2.6}]
+    set channel_nsense [expr {$strip_top + 2.6}]
     vline m3 $vcas_x $vcas_line $channel_vcas 0.5
     hline m3 $vcas_x [expr {$sense_x - 0.5}] $channel_vcas 0.5
-    via2 [expr {$sense_x - 0.5}] $channel_vcas
-    vline m2 [expr {$sense_x - 0.5}] $channel_vcas $sense_gate 0.2
-    hline m3 $nstart_x $sense_right $channel_nstart 0.5
-    via2 $nstart_x $channel_nstart
-    vline m2 $nstart_x $inner_y $channel_nstart 0.2
-    via2 $sense_right $channel_nstart
-    vline m2 $sense_right $channel_nstart $sense_mid 0.2
+    hline m3 $nsense_x $sense_right $channel_nsense 0.5
+    via2 $nsense_x $channel_nsense
+    vline m2 $nsense_x $nsense_y $channel_nsense 0.2
+    via2 $sense_right $channel_nsense
+    vline m2 $sense_right $channel_nsense $sense_mid 0.2
 
     # pbias and vraw down from the drain tracks
     set pbias_x [expr {($x2 + $x3) / 2.0}]
@@ -532,8 +570,8 @@ if {[catch {
     hline m2 [expr {$vraw_x - 0.15}] [expr {$ps_x + 1.615}] $drain_y 0.5
 
     # Power-down devices
-    # The inverter pfet and the mirror's pull-up stand in the n-well beside the start-up
-    # inverter. The nfets sit between the well's corner and the gate filter's right unit, under
+    # The inverter pfet and the mirror's pull-up stand in the n-well beside the nsense hold-off
+    # pfet. The nfets sit between the well's corner and the gate filter's right unit, under
     # that unit's top plate (iref) on metal4.
     set pfet_y [expr {$mirror_y + 4.0}]
     set enp_x [expr {$sense_x + 2.645}]
@@ -549,15 +587,14 @@ if {[catch {
         hline m1 [expr {$centre - 0.3}] [expr {$centre + 0.3}] [expr {$sense_mid + 0.82}] 0.23
     }
 
-    # Join the pfet gates to en, down the right edge and under the gate filter units on metal2
-    # to the start-up's enable device, and bring pbias over on metal3 from the mirror's gate line
+    # Join the pfet gates to en down the right edge, and bring pbias over on metal3 from the
+    # mirror's gate line
     set en_edge_x [expr {$field_right - 0.4}]
     set en_pfet_x [expr {$offp_x + 0.65}]
     hline m1 [expr {$enp_x - 0.145}] [expr {$en_pfet_x + 0.16}] $pfet_gate 0.23
     via1 $en_pfet_x $pfet_gate
     hline m2 $en_pfet_x $en_edge_x $pfet_gate 0.3
-    vline m2 $en_edge_x $pfet_gate $en_y 0.3
-    hline m2 $en_x $en_edge_x $en_y 0.2
+    vline m2 $en_edge_x $pfet_gate [expr {$strip_top - 6.2}] 0.3
     set pbias_via_x [expr {$ps_x + $mirror_w - 0.84}]
     stack $pbias_via_x $gate_y 3
     stack [expr {$offp_x + 0.22}] $sense_mid 3
