@@ -60,10 +60,10 @@ Rtank1 tank1_drv tank1 1k
 
 * enable pin through 1 kohm, high from the supply
 * en_on = 0 holds the IP off. The power-down deck moves en_fall and en_rise into its run;
-* left at 1 s and 2 s they lie beyond every other run. Both edges take en_edge.
+* left at 1 s and 2 s they lie beyond every other run. en falls in 10 ns and rises over en_edge.
 .param en_on=1 en_fall=1 en_rise=2 en_edge=10n
 Ren en_drv en 1k
-Ven en_drv vss pwl(0 {vdd*en_on} {en_fall} {vdd*en_on} {en_fall+en_edge} 0 {en_rise} 0 {en_rise+en_edge} {vdd*en_on})
+Ven en_drv vss pwl(0 {vdd*en_on} {en_fall} {vdd*en_on} {en_fall+10n} 0 {en_rise} 0 {en_rise+en_edge} {vdd*en_on})
 
 * code drivers
 * A code of -1 asks benches/trim_search.inc to search for it. A held code from signoff's --at

@@ -10,8 +10,8 @@
 * sequence
 * The supply and the reference's own supply rise from zero over supply_ramp, and the reference
 * current rises at the same rate from ref_delay. From the running state at event_at, en_low
-* holds en low for that long with edges of en_edge, or dip = 1 drops both supplies to 0.6 V
-* for 3 us. Set them with signoff sim's --at.
+* holds en low for that long and en then rises over en_edge, or dip = 1 drops both supplies to
+* 0.6 V for 3 us. Set them with signoff sim's --at.
 .param supply_ramp=100n ref_delay=0 en_low=0 dip=0 event_at=12u
 .param event_end={en_low > 0 ? event_at+en_low+en_edge : (dip > 0 ? event_at+3.2u : 0)}
 .param en_fall={en_low > 0 ? event_at : 1} en_rise={en_low > 0 ? event_at+en_low : 2}
@@ -21,7 +21,7 @@
 .csparam max_step={max(10n, (ref_delay+supply_ramp)/2000)}
 Vsupply vsup 0 pwl(0 0 {supply_ramp} {vdd} {dip_at} {vdd} {dip_at+100n} 0.6 {dip_at+3u} 0.6 {dip_at+3.1u} {vdd})
 Vrefsup vref 0 pwl(0 0 {supply_ramp} {vdd} {dip_at} {vdd} {dip_at+100n} 0.6 {dip_at+3u} 0.6 {dip_at+3.1u} {vdd})
-Iref vref iref_src pwl(0 0 {ref_delay} 0 {ref_delay+supply_ramp} {iref_scale*125u})
+Iref vref iref_src pwl({ref_delay} 0 {ref_delay+supply_ramp} {iref_scale*125u})
 
 * source side quiet, through the board's 50 ohm
 Vdrv_p drv_p 0 0
