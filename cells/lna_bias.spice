@@ -82,7 +82,7 @@ XRshl4 nsl vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * The copy needs vcas and vcas needs the copy, so the loop can rest at zero or, with mismatch
 * between the copy's cascode and the level diode, at a few uA where the level shift's drop no
 * longer outruns their Vgs difference. 4 fingers of the mirror are held against a long nfet on
-* the replica's gate, which carries 24 to 38% of what they carry when biased. Below that the
+* the replica's gate, which carries 24 to 36% of what they carry when biased. Below that the
 * long nfet wins, nsense falls and the start-up pfet drives vraw up. Above it the level shift
 * has 70 mV or more in hand, so the loop rises alone. Biased, nsense sits within 20 mV of vdd
 * and the start-up pfet is off.

@@ -10,7 +10,7 @@ recentres the output tank. A replica mirror fed by your reference current sets t
 trim codes are static pins, and the IP contains no logic.
 
 Every transistor figure in this datasheet comes from ``signoff run signoff/lna.toml`` at commit
-fd2bcf9 (2026-12-25), which reads SIGNOFF PASS, with the whole IP but its inductors (the core,
+cc4ae20 (2026-12-25), which reads SIGNOFF PASS, with the whole IP but its inductors (the core,
 both C_ex banks, the bias block, the tank bank and the routes between them, drawn as one macro,
 ``lna_macro``) simulated from its flat extracted layout (capacitance only). The inductors are
 lumped models. Figures marked "model" come from ``lna.model``, fitted in the same run to block
@@ -35,19 +35,51 @@ Bonds                      ``vss_rf`` on one bond, ``vdd`` and ``vss`` on three
 The amplifier draws 1.5 mA per side, 12 times the reference current. The gates are biased
 through the IP, so the DC block must stay on the board.
 
-The bias block starts by itself from zero: an inverter that senses vcas turns a start-up device
-on while vcas is under about 1 V. With vdd ramped in 100 ns, or with the reference arriving 1 us
-after the supply, the core current comes within 3% of 12 times the reference 4.8 to 6.2 us after
-the reference arrives (the ``startup`` deck at the four corners), and ends within 1.94% of it
-with vcas within 0.012 mV of its operating point. Most of that time is the board's 10 pF DC blocks
-charging through the 100 kohm gate feeds, so allow about 7 us after the reference before the
-first reception.
+The bias block starts by itself from zero and has one operating point. Four fingers of the
+mirror that feeds vcas are held against a long nfet on the replica's gate, which carries a
+quarter to a third of what they carry when biased. While the vcas branch carries less than that, a start-up
+pfet drives it up. Above it the branch rises by itself and the pfet is off, so the start-up
+depends on currents, not on a threshold voltage that moves with temperature and supply.
+
+The ``startup`` deck runs four sequences from zero at the four sign-off corners: vdd and the
+reference together in 100 ns, the reference 1 us late, both ramped together over 10 us, and the
+reference 10 us after a 100 ns supply ramp. The core current comes within 3% of its final value
+4.5 to 6.0 us after the reference arrives, and ends within 1.95% of 12 times the reference with
+vcas within 0.010 mV of its operating point. The same four sequences run over 30 fixed-seed
+mismatch samples with slow devices at -40 C and 1.62 V, high passives and the reference 5% low.
+Every die starts, ending within 1.1 to 13.8% of 12 times the reference (the mismatch spread of
+section Performance) and within 0.050% of its own 100 ns start-up (rows ``startup_mismatch``
+and ``startup_sequence_mismatch``). The deck's DC operating point lands on the biased state
+for every one of those dies too (vcas 1.37 to 1.47 V).
+
+Outside CI, ``benches/startup_sweep.spice`` runs one sequence against a 100 ns start of the same
+die (``signoff sim crossings/lna.toml startup_sweep`` with the sequence set by ``--at``, at
+commit cc4ae20 and, for the ``en`` cycle, at 15d437e, where ``en`` falls in 10 ns and rises over
+``en_edge``). At the four sign-off corners and the eight crossings, every run ends within 2.03% of
+12 times the reference and within 0.10% of its own 100 ns start for these sequences:
+
+- vdd and the reference ramped together over 100 ns, 10 us, 100 us and 1 ms
+  (``--samples 0 --at supply_ramp=100n,10u,100u,1m``);
+- the reference 100 ns, 1 us, 10 us, 100 us and 1 ms after a 100 ns supply ramp
+  (``--samples 0 --at supply_ramp=100n --at ref_delay=100n,1u,10u,100u,1m``);
+- ``en`` held low for 10 us from the running state and raised in 10 ns or over 50 us
+  (``--samples 0 --at en_low=10u --at en_edge=10n,50u``);
+- vdd and the reference's supply dipped to 0.6 V for 3 us (``--samples 0 --at dip=1``).
+
+Over 60 mismatch samples at ss, -40 C and 1.62 V (``--corner ss_cold_1v62 --samples 60``), the
+ramps of 10 us and 1 ms, the reference 10 us and 100 us late, the ``en`` cycle with a 50 us rise
+and the supply dip each end within 0.071% of the same die's 100 ns start. With the reference fed
+from a PMOS mirror on the reference's supply in place of the board's ideal source (a one-off
+copy of the sweep deck, 60 samples, 10 us ramp, same commit), every die ends within 0.026%.
+
+Most of the start-up time is the board's 10 pF DC blocks charging through the 100 kohm gate
+feeds, so allow about 7 us after the reference before the first reception.
 
 Power-down
 ----------
 
 Pull ``en`` low to switch the IP off. The mirror's PMOS gate then goes to vdd, vcas and the
-replica's gate go to vss, the start-up device is opened, and the tank bank's bit inverters hold
+replica's gate go to vss, the start-up pfet is held off, and the tank bank's bit inverters hold
 their dividers at vss. The 100 kohm gate feeds pull the input devices' gates low from the
 ``iref`` side, so no device is added on ``inp`` or ``inn`` and the input devices cannot leak
 through their cascodes. No node floats, and the C_ex banks need nothing, because their hold
@@ -63,18 +95,18 @@ The settling time is to within 3% of the core current's final value.
 =====================================================  ==========  ========  ========  ========  =============
 Figure                                                 Limit       tt        ss_hot    ff_cold   ss_hot_rc_low
 =====================================================  ==========  ========  ========  ========  =============
-vdd pin current with ``en`` low, reference on (uA)                 0.0020    0.040     0.019     0.0068
-vdd pin current with ``en`` low, reference off (uA)                0.0042    0.0017    0.0031    0.0019
-Off current, worst of the two (uA)                     1 max       0.0042    0.040     0.019     0.0068
-Core current error 10 us after ``en`` rises (%)        3 max       0.62      0.10      1.97      0.02
-Time to within 3% after ``en`` rises (us)                          5.5       6.1       4.8       4.7
+vdd pin current with ``en`` low, reference on (uA)                 0.010     0.091     0.055     0.0088
+vdd pin current with ``en`` low, reference off (uA)                0.0004    0.010     0.0039    0.0048
+Off current, worst of the two (uA)                     1 max       0.010     0.091     0.055     0.0088
+Core current error 10 us after ``en`` rises (%)        3 max       0.84      0.06      1.78      0.02
+Time to within 3% after ``en`` rises (us)                          5.4       5.8       4.7       4.5
 ``iref`` pin with ``en`` low, reference on (mV)                    25        35        17        35
 =====================================================  ==========  ========  ========  ========  =============
 
 The leakage is largest at the fast, hot end, which no sign-off corner holds: ``make crossings``
-runs the same deck at eight more corners, and the off current there is 0.126 uA or less (ff,
-85 C, 1.62 V, reference on), with the core current within 3% of its final value 5.0 to 6.2 us
-after ``en`` rises (``doc/crossings.rst``, commit 2bbb447). Held off under a -22 dBm tone, no
+runs the same deck at eight more corners, and the off current there is 0.103 uA or less (ff,
+85 C, 1.98 V, reference off), with the core current within 3% of its final value 4.8 to 6.1 us
+after ``en`` rises (``doc/crossings.rst``, commit cc4ae20). Held off under a -22 dBm tone, no
 MOS has more than the supply plus 0.0068 V (tt) or 0.0072 V (ff_cold) across two of its
 terminals (``signoff sim signoff/lna.toml stress --corner tt,ff_cold --at en_on=0`` at commit
 fd2bcf9), so the IP stands the same input off as on.
@@ -102,12 +134,12 @@ Noise figure at 2.44 GHz (290 K)        4.5 dB max    2.35 dB    3.02 dB    1.71
 mu, differential, 0.1 to 10 GHz         above 1       1.0082     1.0070     1.0079     1.0127
 mu, common mode, 0.1 to 10 GHz          above 1       1.597      1.471      1.710      1.673
 Input 1 dB compression                  -22 dBm min   -13.1 dBm  -13.5 dBm  -13.4 dBm  -14.2 dBm
-Supply power, reference included        12 mW at tt   5.89 mW    5.01 mW    6.81 mW    4.95 mW
+Supply power, reference included        12 mW at tt   5.90 mW    5.01 mW    6.81 mW    4.95 mW
 Trimmed codes (C_ex, tank)                            3, 2       2, 1       5, 3       4, 3
 ======================================  ============  =========  =========  =========  =============
 
-With eight fixed-seed mismatch samples at tt and one code for both sides, S11 is -20.7 dB or
-better and NF 2.38 dB or better. The compression row is a transient on the extracted macro,
+With eight fixed-seed mismatch samples at tt and one code for both sides, S11 is -20.6 dB or
+better and NF 2.39 dB or better. The compression row is a transient on the extracted macro,
 which is stricter than the specification's schematic transient. The schematic reads -11.3,
 -12.4, -14.0 and -13.5 dBm at tt, ss_hot, ff_cold and ss_hot_rc_low (``signoff sim
 signoff/lna.toml p1db --corner CORNER --schematic --samples 0`` at commit fd2bcf9). Without the
@@ -116,10 +148,12 @@ extracted macro. ``make crossings`` reruns the short benches at eight more combi
 ranges, and every row holds there (``doc/crossings.rst``).
 
 The bias holds over mismatch too. Over eight fixed-seed samples the PMOS that feeds vcas keeps
-0.072 to 0.138 V over abs(Vdsat) at ss_hot, and the input devices and cascodes keep 0.195 to
-0.247 V over Vdsat at ss_hot_rc_low (rows of 0.05 and 0.15 V). The core current per side in the
-same samples lies within -4.2% to +4.6% of 12 times the reference at ss_hot, with a sigma of
-3.68% (3.95% at ss_hot_rc_low), set by the replica's four fingers against the core's 24.
+0.086 to 0.167 V over abs(Vdsat) at ss_hot, and the input devices and cascodes keep 0.179 to
+0.225 V over Vdsat at ss_hot_rc_low (rows of 0.05 and 0.15 V). The core current per side in the
+same samples lies within -4.7% to +4.3% of 12 times the reference at ss_hot, with a sigma of
+3.28% (3.41% at ss_hot_rc_low), set by the replica's four fingers against the core's 24. Over
+30 samples at -40 C the start-up's dies end within 1.1 to 13.8% of it (section Operating
+conditions).
 
 Ports
 -----
@@ -139,16 +173,13 @@ iref              input       Reference current, 125 uA, sunk by the replica. Th
 cex0, cex1, cex2  input       C_ex code, binary, cex0 the LSB, static CMOS levels.
 tank0, tank1      input       Tank code, binary, tank0 the LSB, static CMOS levels.
 en                input       Enable, high = on, a static CMOS level. The threshold is 0.84
-                              to 0.91 V (about vdd/2) and the input capacitance 23.6 to
-                              23.9 fF at the three lock corners, both leaves' pins with their
-                              extracted wiring (a one-off ngspice run of the extracted
-                              leaves at commit 79785ad, not a committed bench), to which the
+                              to 0.91 V (about vdd/2, a one-off DC sweep of the extracted
+                              leaves at commit 79785ad, whose enable inverters are unchanged).
+                              Both leaves' pins with their extracted wiring take 9.6 to
+                              9.9 fF with ``en`` high and 11.6 to 11.8 fF with it low at the
+                              three lock corners (a one-off 1 MHz AC run of the extracted
+                              leaves at commit cc4ae20, not a committed bench), and the
                               macro's route adds 43.7 fF.
-srcp, srcn        inductor    Sources of the input devices, to Ls (1.6 nH each).
-scm               inductor    Common node of the two Ls. R_cm (25 ohm) returns it to vss_rf
-                              inside the macro.
-tcm               inductor    Common node of the two tank inductors (2 nH each). R_tcm feeds
-                              it from vdd inside the macro.
 vdd               supply      1.62 to 1.98 V, on three bonds.
 vss               ground      Ground of the bias block and the tank bank, on three bonds.
 vss_rf            ground      Ground of the core, both C_ex banks and R_cm, inside the
@@ -194,7 +225,7 @@ for the same reason, so a search at power-up by received level is not offered.
 
 The table gives the received level (the differential output against the source's open-circuit
 voltage at 2.44 GHz, in dB) and the worst S11 from 2.40 to 2.48 GHz (in dB) at every C_ex code,
-from held-code ``sp`` runs at commit 2bbb447, whose circuit is that of the sign-off run (``make
+from held-code ``sp`` runs at commit 15d437e, whose circuit is that of the sign-off run (``make
 received``, which writes ``doc/received_level.rst``; the table is copied from it). The tank code
 that the search chose is 2 at tt, 1 at ss_hot and 3 at ff_cold at every C_ex code. The level
 falls 0.2 to 0.9 dB a code at every corner, so it is highest at code 0, whose worst S11 is -5.4
@@ -356,15 +387,15 @@ Core, both sides                   3.00 mA                 5.40 mW
 Bias block (its own bench)         0.11 mA                 0.20 mW
 Tank bank holds and the rest       0.04 mA                 0.07 mW
 Replica, through ``iref``                      0.125 mA    0.23 mW
-Total                              3.15 mA     0.125 mA    5.89 mW
+Total                              3.15 mA     0.125 mA    5.90 mW
 =================================  ==========  ==========  ==========
 
 The core and total currents are those of the ``tran`` bench. The bias block's supply current,
-which feeds the vcas branch, the start-up inverter and nothing else, is 0.113 mA in its own bench
-at 125 uA (``signoff run signoff/lna_bias.toml`` at commit 79785ad), and the tank row is what is
+which feeds the vcas branch, the start-up's sense branch and nothing else, is 0.115 mA in its own
+bench at 125 uA (``signoff run signoff/lna_bias.toml`` at commit cc4ae20), and the tank row is what is
 left. The reference power is counted at the supply voltage, as the benches' reference source is
 tied to vdd. The whole power is 5.01 mW at ss_hot, 6.81 mW at ff_cold and 4.95 mW at
-ss_hot_rc_low. With ``en`` low the IP draws 0.040 uA or less (section Power-down).
+ss_hot_rc_low. With ``en`` low the IP draws 0.091 uA or less (section Power-down).
 
 Layout
 ------
@@ -372,20 +403,20 @@ Layout
 ================================  ==================  ===========  =========
 Block                             Size                Area         Wiring
 ================================  ==================  ===========  =========
-``lna_macro``, no inductors       380.5 x 175.0 um    66600 um2    3012 fF
+``lna_macro``, no inductors       380.5 x 175.0 um    66600 um2    3024 fF
 ``lna_core``                      33.3 x 18.5 um      615 um2      117 fF
 ``lna_cex_bank``, one per side    41.7 x 67.6 um      2835 um2     163 fF
 ``lna_tank_bank``                 45.0 x 156.2 um     7036 um2     488 fF
-``lna_bias``                      138.4 x 152.1 um    21075 um2    1869 fF
+``lna_bias``                      138.4 x 152.1 um    21075 um2    1881 fF
 ================================  ==================  ===========  =========
 
 The IP is one macro, ``lna_macro``, drawn by a Magic script (``make layout``) that places the
 four leaves, each drawn from the kit's generators, and routes them. The macro and each leaf pass
 DRC and LVS in their own sign-off configurations. The sizes are those that ``make layout``
-prints and the areas those of each configuration's ``signoff run``, the leaves' at commit
-79785ad (their drawings have not changed since) and the macro's at commit 3415240, whose drawing
-is that of fd2bcf9. The wiring column is the sum of the extracted wire capacitors (``signoff
-extract``, the leaves' at commit 79785ad and the macro's at fd2bcf9). The inductors are off the macro: L_G is off-chip, and Ls and the
+prints and the areas those of each configuration's ``signoff run``, the core's and the banks' at
+commit 79785ad (their drawings have not changed since) and the bias block's and the macro's at
+commit cc4ae20. The wiring column is the sum of the extracted wire capacitors (``signoff
+extract``, at the same commits). The inductors are off the macro: L_G is off-chip, and Ls and the
 tank inductors are lumped models with a Q of 10 on the macro's pins.
 
 The core sits at the centre with its p side up. Both C_ex banks are turned a quarter so that

@@ -375,13 +375,13 @@ blocks drawn and extracted, unless a row says otherwise.
      - The vcas branch and the replica hold each other up, so the bias block has a second state
        with every current at zero.
      - medium
-     - An inverter that senses vcas turns a start-up device on while vcas is under about 1 V,
-       which pulls the mirror on.
-     - Own rows ``startup`` and ``startup_vcas``, from the ``startup`` deck (supply ramped in
-       100 ns with the reference, and the reference 1 us late): ``startup`` 0.75, 0.36 and 1.43%,
-       ``startup_vcas`` 0.005, 0.010 and 0.002 mV. Each run is 12 us, not 3 us, because the gates
-       charge the board's 10 pF DC blocks through the 100 kohm feeds; the core current comes
-       within 3% 4.9 to 6.2 us after the reference.
+     - A start-up pfet drives vraw up while four fingers of the mirror carry less than a long
+       nfet on the replica's gate (R9-1).
+     - Own rows ``startup`` and ``startup_vcas``, from the ``startup`` deck (four sequences from
+       zero, at commit cc4ae20): ``startup`` 0.75, 0.27, 1.95 and 0.05%, ``startup_vcas`` 0.006,
+       0.010, 0.004 and 0.005 mV at tt, ss_hot, ff_cold and ss_hot_rc_low. Each run reads 12 us
+       after the reference, because the gates charge the board's 10 pF DC blocks through the
+       100 kohm feeds; the core current comes within 3% 4.5 to 6.0 us after the reference.
    * - R6-5
      - The model holds the route capacitances at 5 fF, which the macro's routes will replace.
      - medium
@@ -421,7 +421,7 @@ with all four blocks drawn and extracted and four corners, unless a row says oth
        hold divider drew about 45 uA.
      - high
      - A pin ``en``. Low, it pulls the mirror's PMOS gate to vdd, vcas and the replica's gate to
-       vss (so the gate feeds turn the input devices off), opens the start-up device's source,
+       vss (so the gate feeds turn the input devices off), holds the start-up off,
        and turns each tank bit's inverter into a NOR with the inverted enable, so its divider
        sits at vss. A few transistors in ``lna_bias`` and ``lna_tank_bank``, drawn with them.
      - Own rows ``off_current`` (0.031, 0.0073, 0.0022 and 0.034 uA at tt, ss_hot, ff_cold and
@@ -498,6 +498,11 @@ with all four blocks drawn and extracted and four corners, unless a row says oth
      - ``stress`` with ``en`` low at -22 dBm, run outside CI (``signoff sim signoff/lna.toml
        stress --corner tt,ff_cold --at en_on=0`` at commit 79785ad): +0.0068 and +0.0072 V over
        the supply, a recorded figure.
+   * - R9-1
+     - Sensing vcas, the start-up left 2 of 30 dies 70% low at ss, -40 C, 1.62 V.
+     - high
+     - Sense the copy's current against the reference's.
+     - Sampled rows ``startup_mismatch`` and ``startup_sequence_mismatch``.
 
 Planted faults
 --------------

@@ -395,3 +395,26 @@ sampled copies of its rows outside CI (2026-12-25), 3 of 24 samples never reache
 because their core current settles a few percent low, so the measure failed and took the off
 current of the same run with it. The deck now times the wake-up to 97% of the core current's own
 value at the end of the run, as the start-up deck does, and every sample reports both figures.
+
+Start-up into a low state at slow, cold, low supply
+---------------------------------------------------
+
+The bias block's start-up was an inverter that sensed vcas and turned a start-up nfet on while
+vcas lay under about 1 V. ``signoff sim signoff/lna.toml startup --samples 30`` at commit 7b7e78c
+(the drawn macro, ss_hot taken to -40 C, 2026-12-25) read samples 3 and 17 69.6 and 71.3% under
+12 times iref after a 10 us ramp of the supply and the reference together, and after a
+reference 10 us behind a 100 ns supply ramp, with vcas at 0.76 V. The same dies started from a
+100 ns ramp of both. A one-off deck with the same sequences found 7 such dies in 60 samples
+(samples 3, 17, 35, 36, 39, 40 and 42, at commit 2cd0a96), and the start-up deck on the schematic
+13 of 60 (``--schematic``, commit 7b7e78c). The dead state of sample 3 read 3.7 uA in the level shift and 3.8 mV on
+nshift, and the copy's cascode had 23 mV more Vgs than the level diode at the same current: the
+level shift's drop (3.7 uA in 6.3 kohm) only just matched that mismatch, so the loop had no gain
+left to rise, and at -40 C and 1.62 V the inverter's threshold sat at that very vcas, half on.
+
+The fix senses current, not a voltage. Four fingers of the mirror are held against a long nfet
+on the replica's gate, and a pfet drives vraw up while the copy carries less than 24 to 36% of its
+bias, where the level shift has about 70 mV in hand. A first cut with the long nfet at L 4 um
+left the ratio at 2.0 at ff_cold (schematic, ``sense`` exploration deck outside the project);
+L 6 um gives 2.8 to 4.1 over the four corners and eight crossings. Both the ``startup_mismatch``
+and ``startup_sequence_mismatch`` rows were written before the fix and failed there; after it
+(commit cc4ae20) every one of the 30 dies starts in all four sequences.

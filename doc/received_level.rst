@@ -1,9 +1,9 @@
-.. Written by make received (python3 -m lna.received) at commit 2bbb447 on 2026-12-25. Do not edit.
+.. Written by make received (python3 -m lna.received) at commit 15d437e on 2026-12-25. Do not edit.
 
 Received level against the C_ex code
 ====================================
 
-This table comes from held-code ``sp`` runs at commit 2bbb447, one a corner::
+This table comes from held-code ``sp`` runs at commit 15d437e, one a corner::
 
     signoff sim signoff/lna.toml sp --corner CORNER --at cex_code=0,1,2,3,4,5,6,7 --samples 0 -j 2
 

@@ -31,7 +31,7 @@ The IP is drawn in Magic as one macro, `lna_macro`, which places the four drawn 
 `lna_core`, both C_ex banks `lna_cex_bank`, the bias block `lna_bias` and the tank bank
 `lna_tank_bank`) and draws the routes between them. Every bench simulates the macro's flat
 extraction (capacitance only), routes included; no wire-load estimate is left in any netlist.
-Every figure below comes from `signoff run signoff/lna.toml` on 2026-12-25 at commit fd2bcf9,
+Every figure below comes from `signoff run signoff/lna.toml` on 2026-12-25 at commit cc4ae20,
 which reads SIGNOFF PASS. In that run each bench's `cells.spice` holds `lna_macro` "extracted by
 Magic" as one flat subcircuit, and the trim bench's holds each leaf's own extraction beside it
 for the model's block runs. The netlist column of `build/signoff/lna/spec/values.csv` reads
@@ -55,11 +55,11 @@ where M1 has the least room because low resistors shorten vcas's level shift.
 | C_ex code, model against transistor sweep | 1 LSB or less | model and extracted | 0 (3, 3) | 0 (2, 2) | 0 (5, 5) | 0 (4, 4) | met |
 | tank code, model against transistor sweep | 1 LSB or less | model and extracted | 0 (2, 2) | 0 (1, 1) | 0 (3, 3) | 0 (3, 3) | met |
 | model S11 minimum against the transistors', worst of 8 codes | 1.5% or less | model and extracted | 0.73% | 0.67% | 0.79% | 0.61% | met |
-| supply power, reference included | 12 mW or less at tt | extracted | 5.89 mW | (5.01 mW) | (6.81 mW) | (4.95 mW) | met |
+| supply power, reference included | 12 mW or less at tt | extracted | 5.90 mW | (5.01 mW) | (6.81 mW) | (4.95 mW) | met |
 | whole amplifier in transient at tt | 10 dB or more | extracted | 22.5 dB | | | | met |
 | whole amplifier in transient | 10 dB or more | extracted | 22.5 dB | 22.0 dB | 22.2 dB | 21.2 dB | met |
-| S11 with mismatch, 8 samples at tt | -10 dB or less | extracted | -20.7 dB worst | | | | met |
-| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | extracted | 2.38 dB worst | | | | met |
+| S11 with mismatch, 8 samples at tt | -10 dB or less | extracted | -20.6 dB worst | | | | met |
+| noise figure with mismatch, 8 samples at tt | 4.5 dB or less | extracted | 2.39 dB worst | | | | met |
 | stretch: noise figure at tt | 3 dB or less | extracted | 2.35 dB | | | | met |
 | stretch: gain at tt | 15 dB or more | extracted | 22.5 dB | | | | met |
 
@@ -114,18 +114,23 @@ The project's own rows (extracted), from the same run, hold the repairs of the c
 | least phase of the common-mode source return at srcp, 0.1 to 10 GHz (`cm_source_return`) | above 0 deg | 1.8 deg | 1.5 deg | 2.3 deg | 2.2 deg |
 | least of vdd less the `iref` pin's voltage (`iref_compliance`) | 0.4 V or more | 0.814 V | 0.610 V | 1.015 V | 0.627 V |
 | Vsd less abs(Vdsat) of the PMOS that feeds the vcas branch (`vcas_source_margin`) | 0.05 V or more | 0.354 V | 0.110 V | 0.615 V | 0.242 V |
-| core current against 12 times `iref` at the end of a start-up from zero (`startup`) | 3% or less | 0.68% | 0.23% | 1.94% | 0.05% |
-| vcas against its operating point at the end of the same runs (`startup_vcas`) | 10 mV or less | 0.007 mV | 0.012 mV | 0.004 mV | 0.005 mV |
-| vdd pin current with `en` low, worst of the reference on and off (`off_current`) | 1 uA or less | 0.0042 uA | 0.040 uA | 0.019 uA | 0.0068 uA |
-| core current against 12 times `iref`, 10 us after `en` rises (`wakeup`) | 3% or less | 0.62% | 0.10% | 1.97% | 0.02% |
+| core current against 12 times `iref` at the end of a start-up from zero, worst of four sequences (`startup`) | 3% or less | 0.75% | 0.27% | 1.95% | 0.05% |
+| vcas against its operating point at the end of the same runs (`startup_vcas`) | 10 mV or less | 0.006 mV | 0.010 mV | 0.004 mV | 0.005 mV |
+| vdd pin current with `en` low, worst of the reference on and off (`off_current`) | 1 uA or less | 0.010 uA | 0.091 uA | 0.055 uA | 0.0088 uA |
+| core current against 12 times `iref`, 10 us after `en` rises (`wakeup`) | 3% or less | 0.84% | 0.06% | 1.78% | 0.02% |
 
-Two rows are sampled, each over 8 mismatch samples with fixed seeds at the corner where it has
-the least room. The vcas source reads 0.072 to 0.138 V over abs(Vdsat) at ss_hot
-(`vcas_source_margin_mismatch`, 0.05 V or more), and M1 and the cascodes 0.195 to 0.247 V over
+Four bias rows are sampled with fixed seeds, each at the corner where it has the least room.
+Over 8 samples the vcas source reads 0.086 to 0.167 V over abs(Vdsat) at ss_hot
+(`vcas_source_margin_mismatch`, 0.05 V or more), and M1 and the cascodes 0.179 to 0.225 V over
 Vdsat at ss_hot_rc_low (`headroom_mismatch`, 0.15 V or more). The signed core current error of
-the same samples, a figure that gates nothing, has a mean of +0.99% and a sigma of 3.68% at
-ss_hot (-4.2% to +4.6%) and +0.24% and 3.95% at ss_hot_rc_low. Its spread is set by the
-replica's four fingers against the core's 24.
+the same samples, a figure that gates nothing, has a mean of +1.10% and a sigma of 3.28% at
+ss_hot (-4.7% to +4.3%) and +0.94% and 3.41% at ss_hot_rc_low. Its spread is set by the
+replica's four fingers against the core's 24. The start-up is sampled over 30 dies with
+slow devices at -40 C and 1.62 V, high passives and the low reference (ss_hot taken to -40 C).
+Every die ends within 1.1 to 13.8% of 12 times `iref` after each of the four sequences of the
+`startup` deck (`startup_mismatch`, 20% or less, which parts the mismatch spread from a die
+left in a low state, about 70% low), and each slower sequence ends within 0.036 to 0.050% of the
+same die's 100 ns start-up (`startup_sequence_mismatch`, 3% or less).
 
 The `stab` deck runs three analyses after the code search: the four-port S parameters at the
 board's ports, the same with the ports at the IP's pins on the receiver's pad (L_G and the DC
@@ -149,15 +154,24 @@ read the same at the pins (-1.011, from a one-off copy of the decks of commit 9a
 same pin sweep), so the macro's routes did not cause it. Keep a series inductor of the order of L_G between the pads
 and any source, as the board does; the `mu_dm` row holds on that board.
 
-The `startup` deck runs two transients from zero at each corner, one with vdd ramped in 100 ns
-together with the reference and one with the reference arriving 1 us later, each 12 us long. The
-core current comes within 3% 4.7 to 6.2 us after the reference arrives, most of it the board's
-10 pF DC blocks charging through the 100 kohm gate feeds (`doc/failures.rst`).
+The `startup` deck runs four transients from zero at each corner: vdd and the reference ramped
+together in 100 ns, the reference 1 us late, both ramped together over 10 us, and the reference
+10 us after a 100 ns supply ramp. Each reads the core current 12 us after the reference has
+arrived. The core current comes within 3% 4.5 to 6.0 us after the reference arrives, most of it
+the board's 10 pF DC blocks charging through the 100 kohm gate feeds (`doc/failures.rst`).
+
+Outside CI, `benches/startup_sweep.spice` runs one sequence at a time against a 100 ns start of
+the same die, for example `signoff sim crossings/lna.toml startup_sweep --samples 0 --at
+supply_ramp=1m`. It was run at commit cc4ae20 (the `en` cycle at 15d437e) with supply ramps of
+100 ns to 1 ms, reference delays of 100 ns to 1 ms, an `en` cycle with a 50 us rise and a supply
+dip, at the four corners and the eight crossings and over 60 samples at ss, -40 C and 1.62 V.
+Every die starts and ends within 0.10% of its own 100 ns start (`doc/datasheet.rst`, section
+Operating conditions).
 
 The `power_down` deck starts biased, holds `en` low from 1 us to 6 us, then raises it again. The
-off current is read at the end of the off window, with the reference on (0.0020 to 0.040 uA) and
-in a second run with it off (0.0017 to 0.0042 uA). The core current comes within 3% of its final
-value 4.7 to 6.1 us after `en` rises, again mostly the DC blocks charging. While the IP is off
+off current is read at the end of the off window, with the reference on (0.0088 to 0.091 uA) and
+in a second run with it off (0.0004 to 0.010 uA). The core current comes within 3% of its final
+value 4.5 to 5.8 us after `en` rises, again mostly the DC blocks charging. While the IP is off
 with the reference on, the `iref` pin sinks the reference to vss at 17 to 35 mV.
 
 Over 8 mismatch samples at tt, ff_cold and ss_hot_rc_low (the `power_down` deck with sampled
@@ -180,10 +194,10 @@ No C_ex code sits at 0 or 7. The tank sits on its top code at ff_cold and ss_hot
 the low MIM corner leaves the tank highest; the gain there is 22.2 and 21.2 dB.
 `make crossings` runs the shortest benches at eight more corners (the skewed processes, slow and
 cold, fast and hot at both supply ends, and fast devices with high passives); every row holds
-there, and `doc/crossings.rst` gives each figure and its run (commit 2bbb447, whose
-circuit is that of the sign-off run). The least headroom there is 0.298 V (fs, 85 C, 1.62 V),
-the largest off current 0.126 uA (ff, 85 C, 1.62 V, reference on) and the largest core current
-error 1.84% (ff, -40 C, 1.98 V, high passives).
+there, and `doc/crossings.rst` gives each figure and its run (commit cc4ae20, the sign-off
+run's). The least headroom there is 0.298 V (fs, 85 C, 1.62 V), the largest off current
+0.103 uA (ff, 85 C, 1.98 V, reference off) and the largest core current error 1.84% (ff, -40 C,
+1.98 V, high passives).
 
 The noise figure carries two estimates, because the kit's device cards model neither:
 - induced gate noise, added at each input device as a 1 ohm resistor whose noise drives a
@@ -208,18 +222,17 @@ devices of the two C_ex banks, and NF 1.71 dB. The same deck at -39 C
 
 | block | size | area | wiring capacitance | picture |
 |---|---|---|---|---|
-| `lna_macro`, the whole IP but its inductors | 380.5 x 175.0 um | 66600 um2 | 3012 fF | `doc/layout_lna_macro.png` |
+| `lna_macro`, the whole IP but its inductors | 380.5 x 175.0 um | 66600 um2 | 3024 fF | `doc/layout_lna_macro.png` |
 | `lna_core` | 33.3 x 18.5 um | 615 um2 | 117 fF | `doc/layout_lna_core.png` |
 | `lna_cex_bank`, one per side | 41.7 x 67.6 um | 2835 um2 | 163 fF | `doc/layout_lna_cex_bank.png` |
 | `lna_tank_bank` | 45.0 x 156.2 um | 7036 um2 | 488 fF | `doc/layout_lna_tank_bank.png` |
-| `lna_bias` | 138.4 x 152.1 um | 21075 um2 | 1869 fF | `doc/layout_lna_bias.png` |
+| `lna_bias` | 138.4 x 152.1 um | 21075 um2 | 1881 fF | `doc/layout_lna_bias.png` |
 
 The sizes are those that `make layout` prints, and the areas those that `signoff run` reports for
-each block's own configuration, the leaves' at commit 79785ad (their drawings have not changed
-since; the bias block's script was reworded at fd2bcf9 and its GDS compares equal in KLayout's
-LayoutDiff) and the macro's at commit 3415240, whose drawing is that of fd2bcf9. The wiring
-capacitance is the sum of the extracted wire capacitors in `signoff extract` of each
-configuration, the leaves' at commit 79785ad and the macro's at fd2bcf9.
+each block's own configuration, the core's and the banks' at commit 79785ad (their drawings have
+not changed since) and the bias block's and the macro's at commit cc4ae20. The wiring capacitance
+is the sum of the extracted wire capacitors in `signoff extract` of each configuration, at the
+same commits.
 
 `layout/lna_macro.tcl` reads the four leaves' GDS, places them and draws the routes between them.
 The core sits at the centre with its p side up, both C_ex banks are turned a quarter so that
@@ -280,11 +293,11 @@ source return capacitive at 10 GHz; with two bonds each it did so at ss_hot and 
   gating devices of the two bit inverters sit beside the bit inverters, off the RF axis.
 - The bias block has the two long PMOS of the vcas branch's mirror along its top; the gate feeds,
   the source resistors of the replica and the copy (R_cm's res_high_po unit), the small devices
-  (replica with its LVT cascodes, the four copy fingers, level shift, start-up and its enable
-  device) and the two gate-filter MIMs in the middle; the power-down devices and the `en` pin at
-  the top right; and twenty MIM units below, sixteen of the damped supply decoupling and four of
-  the cascode gate filter. Of its 1869 fF, 974 fF sits on the decoupling node, 283 fF on vcas,
-  124 fF on iref and about 13 fF on the `en` route.
+  (replica with its LVT cascodes, the four copy fingers and the level shift), the start-up in an
+  n-well of its own beside the level shift, and the two gate-filter MIMs in the middle; the
+  power-down devices and the `en` pin at the top right; and twenty MIM units below, sixteen of the damped supply decoupling and four of
+  the cascode gate filter. Of its 1881 fF, 974 fF sits on the decoupling node, 280 fF on vcas,
+  127 fF on iref and 4 fF on `en`.
 
 Each block's own configuration (`signoff/lna_macro.toml`, `signoff/lna_core.toml`,
 `signoff/lna_cex_bank.toml`, `signoff/lna_tank_bank.toml`, `signoff/lna_bias.toml`) runs DRC,
@@ -354,7 +367,7 @@ ports, trim procedure, the model, noise, power and layout.
 | iref | input | reference current, 125 uA nominal (1.5 mA per side), sunk by the replica mirror; the pin is the replica's gate and sits at 0.97 to 1.01 V over the four corners (`tran.iref_v` in the run above) and 0.91 to 1.05 V over the crossings (`doc/crossings.rst`), so the source feeding it keeps at least 0.56 V at 1.62 V; with `en` low it sinks the reference to vss at 17 to 35 mV |
 | cex0, cex1, cex2 | input | C_ex trim code, binary, cex0 the LSB; static CMOS levels |
 | tank0, tank1 | input | tank trim code, binary, tank0 the LSB; static CMOS levels |
-| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2) and 23.6 to 23.9 fF of input capacitance in the two leaves over the three lock corners (a one-off ngspice run of both extracted leaves at commit 79785ad: a DC sweep of `en` and a 1 MHz AC run, not a committed bench), to which the macro's route adds 43.7 fF; with it low the vdd pin draws 0.0042, 0.040, 0.019 and 0.0068 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.126 uA or less over the crossings; after it rises the core current settles within 3% of its final value in 5.5, 6.1, 4.8 and 4.7 us at the same corners and ends within 0.62, 0.10, 1.97 and 0.02% of 12 times `iref` |
+| en | input | enable, high = on; static CMOS level with its threshold at 0.84 to 0.91 V (about vdd/2, a one-off DC sweep of `en` on both extracted leaves at commit 79785ad, whose enable inverters are unchanged) and 9.6 to 9.9 fF of input capacitance in the two leaves over the three lock corners with `en` high, 11.6 to 11.8 fF with it low (a one-off 1 MHz AC run of both extracted leaves at commit cc4ae20, not a committed bench), to which the macro's route adds 43.7 fF; with it low the vdd pin draws 0.010, 0.091, 0.055 and 0.0088 uA at tt, ss_hot, ff_cold and ss_hot_rc_low (worst of the reference on and off) and 0.103 uA or less over the crossings; after it rises the core current settles within 3% of its final value in 5.4, 5.8, 4.7 and 4.5 us at the same corners and ends within 0.84, 0.06, 1.78 and 0.02% of 12 times `iref` |
 | srcp, srcn | inductor terminal | sources of the input devices, to Ls (1.6 nH, Q 10 in the benches) |
 | scm | inductor terminal | common node of the two Ls, which R_cm (25 ohm) returns to `vss_rf` inside the macro |
 | tcm | inductor terminal | common node of the two tank inductors (2 nH, Q 10 in the benches), which R_tcm feeds from vdd inside the macro |
@@ -363,7 +376,7 @@ ports, trim procedure, the model, noise, power and layout.
 | vss_rf | ground | ground of the core, both C_ex banks and R_cm, inside the substrate cut; a bond of its own |
 
 With `en` low the mirror's PMOS gate goes to vdd, vcas and the replica's gate go to vss, the
-start-up device is opened, the tank bank's bit inverters hold their dividers at vss, and the gate
+start-up pfet is held off, the tank bank's bit inverters hold their dividers at vss, and the gate
 feeds pull the input devices' gates low, so no MOS terminal is added on `inp` or `inn`. Held off
 under a -22 dBm tone, no MOS has more than the supply plus 0.0068 V (tt) or 0.0072 V (ff_cold)
 across two of its terminals (`signoff sim signoff/lna.toml stress --corner tt,ff_cold --at
@@ -385,14 +398,14 @@ band, then the four tank codes on the gain at 2.44 GHz; a tie goes to the code n
 |---|---|
 | `cells/lna_core.spice` | input pair, four units of six 2 um fingers per side (48 um), LVT cascodes, and R_cm |
 | `cells/lna_cex_bank.spice` | one side of C_ex: fixed MIM, switched units of weight 1, 2 and 4, hold resistors and gate feeds |
-| `cells/lna_bias.spice` | replica mirror with its gate at `iref` and LVT cascodes, the vcas branch (a copy of about half the reference in four stacked fingers, a mirror of two long PMOS, a level-shift resistor and a replica diode) with its start-up inverter, the power-down devices, gate feeds and damped supply decoupling |
+| `cells/lna_bias.spice` | replica mirror with its gate at `iref` and LVT cascodes, the vcas branch (a copy of about half the reference in four stacked fingers, a mirror of two long PMOS, a level-shift resistor and a replica diode) with its start-up (four fingers of the mirror held against a long nfet on the replica's gate, and a pfet that drives vraw up), the power-down devices, gate feeds and damped supply decoupling |
 | `cells/lna_tank_bank.spice` | fixed tank MIM, switched units of weight 1 and 2, bit inverters gated by `en` with hold dividers, R_tcm |
 | `cells/lna_macro.spice` | the macro: the core and both C_ex banks on `vss_rf`, the bias block and the tank bank |
 | `cells/lna.spice` | the macro's instance and the four inductors, at each deck's top level |
 | `cells/ind_q.spice` | lumped inductor with a series loss set for its Q at 2.44 GHz |
 | `layout/` | Magic scripts that draw the four leaves and place and route them as the macro, sharing `layout/shapes.tcl` |
-| `benches/` | board model, mixer load, trim search, the `sp`, `noise`, `stab`, `tran`, `startup`, `power_down`, `stress` and `p1db` decks, each drawn block's own deck (the macro's included), and the model's block fixtures and the trim bench's amplifier deck |
-| `crossings/` | the configuration of the crossing corners |
+| `benches/` | board model, mixer load, trim search, the `sp`, `noise`, `stab`, `tran`, `startup`, `power_down`, `stress` and `p1db` decks, the start-up sweep deck, each drawn block's own deck (the macro's included), and the model's block fixtures and the trim bench's amplifier deck |
+| `crossings/` | the configuration of the crossing corners, which also lists the start-up sweep and its rows |
 | `lna/` | sizing, measurement, bench figures, the amplifier model and its trim bench, the stress pair list, the crossings and received-level runs, the datasheet plots, the layout pictures and the corner coverage check |
 | `doc/` | datasheet with its plots, design review table, design failure notes, crossings, received level and layout pictures |
 
