@@ -39,7 +39,7 @@ alterparam dc_run = 0
 .endc
 
 * reference with the supply, both in 100 ns
-* Each run ends at least 12 us after the reference arrives, because the gates charge the
+* Each run ends 11 to 12 us after the reference arrives, because the gates charge the
 * board's 10 pF DC blocks through the 100 kohm feeds, a time constant of about 1 us, and the
 * core current comes within 3% only about 6 time constants after the reference.
 .control

@@ -156,8 +156,8 @@ and any source, as the board does; the `mu_dm` row holds on that board.
 
 The `startup` deck runs four transients from zero at each corner: vdd and the reference ramped
 together in 100 ns, the reference 1 us late, both ramped together over 10 us, and the reference
-10 us after a 100 ns supply ramp. Each reads the core current 12 us after the reference has
-arrived. The core current comes within 3% 4.5 to 6.0 us after the reference arrives, most of it
+10 us after a 100 ns supply ramp. Each reads the core current 11 to 12 us after the reference
+has arrived. The core current comes within 3% 4.5 to 6.0 us after the reference arrives, most of it
 the board's 10 pF DC blocks charging through the 100 kohm gate feeds (`doc/failures.rst`).
 
 Outside CI, `benches/startup_sweep.spice` runs one sequence at a time against a 100 ns start of
