@@ -36,32 +36,11 @@ set num_threads=1
 save l.xls_p.l1#branch l.xls_n.l1#branch viref_pin#branch xlna.vcas
 
 * sequence under test, read 12 us after its last event
+set arrival = "$&last_event"
 tran 1n $&run_end 0 $&max_step
-let last = length(time) - 1
-let core_p = i(l.xls_p.l1)[last]
-let core_n = i(l.xls_n.l1)[last]
-let reference = i(viref_pin)[last]
-let vcas_end = v(xlna.vcas)[last]
-if reference = 0
-  echo "startup_sweep: no reference current at the end of the run"
-  quit 1
-end
-let error_p = 100 * abs(core_p / (12 * reference) - 1)
-let error_n = 100 * abs(core_n / (12 * reference) - 1)
-let current_error = error_p
-if error_n > current_error
-  let current_error = error_n
-end
-let core_p_ua = 1e6 * core_p
-let core_n_ua = 1e6 * core_n
-let within = 0.97 * core_p
-meas tran settled when i(l.xls_p.l1)=$&within rise=last
-* time from the last event to within 3% of the end value, 0 where the current tracks a slow
-* ramp closer than that
-let settle_us = 1e6 * (settled - last_event)
-if settle_us < 0
-  let settle_us = 0
-end
+.endc
+.include benches/startup_case.inc
+.control
 set sequence_p = "$&core_p"
 set sequence_n = "$&core_n"
 echo "sweep_current_error_pct = $&current_error"
